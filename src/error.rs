@@ -1,0 +1,54 @@
+use std::fmt;
+use std::path::PathBuf;
+
+#[derive(Debug)]
+pub enum Error {
+    /// A parameter is missing, garbled or outside what the kit allows.
+    Parameter {
+        name: String,
+        value: String,
+        reason: String,
+    },
+    /// A shape or coordinate is off the manufacturing grid.
+    OffGrid { what: String, value: i64 },
+    /// A file of the kit could not be read or understood.
+    Kit { path: PathBuf, reason: String },
+    Io { path: PathBuf, source: std::io::Error },
+    Gds { path: PathBuf, reason: String },
+}
+
+pub type Result<T> = std::result::Result<T, Error>;
+
+impl Error {
+    pub fn parameter(name: impl Into<String>, value: impl fmt::Display, reason: impl Into<String>) -> Error {
+        Error::Parameter {
+            name: name.into(),
+            value: value.to_string(),
+            reason: reason.into(),
+        }
+    }
+
+    pub fn missing(name: impl Into<String>) -> Error {
+        Error::Parameter {
+            name: name.into(),
+            value: String::from("(missing)"),
+            reason: String::from("is required"),
+        }
+    }
+}
+
+impl fmt::Display for Error {
+    fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
+        match self {
+            Error::Parameter { name, value, reason } => write!(f, "parameter {name} = {value}: {reason}"),
+            Error::OffGrid { what, value } => {
+                write!(f, "{what} = {value} nm is off the {} nm grid", crate::geom::GRID)
+            }
+            Error::Kit { path, reason } => write!(f, "kit file {}: {reason}", path.display()),
+            Error::Io { path, source } => write!(f, "{}: {source}", path.display()),
+            Error::Gds { path, reason } => write!(f, "GDS {}: {reason}", path.display()),
+        }
+    }
+}
+
+impl std::error::Error for Error {}

@@ -1,0 +1,9 @@
+pub mod cell;
+pub mod error;
+pub mod geom;
+pub mod library;
+pub mod prim;
+pub mod tech;
+pub mod write;
+
+pub use error::{Error, Result};

@@ -1,0 +1,49 @@
+# alrun-column
+
+Column-readout IP for a CMOS image sensor on SKY130 at a 1.2 V supply. The
+first release is a fully differential double-tail dynamic comparator with
+charge sharing in the latch, after the thesis "Design and Analysis of Fully
+Differential Double-Tail Dynamic Comparator Using Charge Sharing Technique"
+(chapter 4). The next release adds a single-slope column converter, a pixel
+source follower and a ramp buffer.
+
+Everything is drawn by `column`, a Rust library of typed layout primitives.
+Each primitive writes its layout and its SPICE netlist from the same call, so
+the netlist that LVS compares is the one the generator meant. GDS is written
+through gds21.
+
+## Set-up
+
+```
+make         # every view of every cell under build/
+make test    # cargo test, then signoff run signoff/comparator.toml
+```
+
+The tools the project needs are on the design machine: `signoff` (the
+project's sign-off, which runs the kit's DRC in KLayout and Magic, extraction in
+Magic, LVS in netgen and the benches in ngspice), the SKY130 kit under
+`$PDK_ROOT`, and a Rust toolchain. Only a last line of `SIGNOFF PASS` from
+`signoff run` means signed off. `SIGNOFF OPEN` means that everything which
+failed is on the pending list, `signoff/pending`, which CI prints.
+
+## Library
+
+The cells that CI builds and signs off are listed in `params/library.toml`.
+Their ports, sizes and sign-off figures are in `doc/library.md`.
+
+| primitive | draws | netlist |
+|---|---|---|
+| MOSFET array | fingers on a shared diffusion with contacts, li1 and met1 straps, implants, the lvt marker and the n-well of a pfet | one device line per finger |
+| guard ring | a closed p+ ring on the substrate or n+ ring in an n-well, contacted on every side | the tie to vss or vdd |
+| cross-coupled pair | the latch core, two inverters wired head to tail, nfets in a p+ ring and pfets in an n-well ring | four devices |
+
+## Repository
+
+| folder | contents |
+|---|---|
+| `src/` | the library (`tech`, `geom`, `cell`, `prim`, `write`) and the `column` binary |
+| `params/` | the parameters of the library cells |
+| `signoff/` | `comparator.toml`, the specification copied from the lock, and `pending` |
+| `tests/` | Rust tests, with our own inputs in `tests/cases/` |
+| `doc/` | design notes and the review table |
+| `scripts/` | ngspice decks for design studies outside the sign-off |

@@ -1,0 +1,64 @@
+# Library cells
+
+The library holds the first central cells of the comparator. Each MOSFET array
+is a row of fingers on one diffusion, drawn inside the guard ring of its body,
+and the latch core is the cross-coupled inverter pair that the comparator's
+latch is built on. Every cell is drawn and netlisted by `column build` from
+`params/library.toml`, and `signoff run signoff/comparator.toml` holds each to
+the kit's DRC (KLayout and Magic), LVS against our netlist, and extraction.
+
+## MOSFET array
+
+Gates run vertically across the diffusion. Sources and drains alternate
+between the gates, with a contact column in each. The poly gate bar above the
+diffusion joins the gates and carries the gate pad at its left end. Drains rise
+on met1 to the drain strap above the gate pad, and sources fall on li1 to the
+source strap below. The netlist has one device line per finger.
+
+| port | function |
+|---|---|
+| d | drain strap, met1 |
+| g | gate pad, met1 |
+| s | source strap, met1 |
+| b | body, the met1 of the guard ring (vss for an nfet, vdd for a pfet) |
+
+The array refuses nfet_03v3_nvt for now, because drawing it needs thick oxide
+and the native marker, which no cell of the comparator uses yet.
+
+## Guard ring
+
+A p+ ring on the substrate or an n+ ring whose n-well fills the hole. The tap is
+contacted on all four sides through li1 to a closed met1 ring, which carries the
+ring's one port. signoff's LVS needs at least one device in a schematic, so a
+ring is signed off inside the cells that use it rather than alone.
+
+## Latch core
+
+Two inverters wired head to tail. The nfets sit in a p+ ring tied to vss. The
+pfets sit above them in an n-well ring tied to vdd, mirrored so that each
+pfet's drain faces its nfet's drain. Between the rings, two met1 tracks carry q
+and qb, and met2 risers join them to the drains and the cross-coupled gates.
+The pfet sources meet on ptail, where the latch tail connects.
+
+| port | function |
+|---|---|
+| q | drains of the left inverter, gates of the right |
+| qb | drains of the right inverter, gates of the left |
+| ptail | pfet sources |
+| vdd | n-well ring |
+| vss | p+ ring and nfet sources |
+
+## Sign-off figures
+
+The figures come from `signoff run signoff/comparator.toml -v` on the library
+as committed with this note (extraction with parasitics = "c"). Width and
+height are the bounding box of the GDS top cell, n-well included.
+
+| cell | device | fingers | W per finger (µm) | L (µm) | width × height (µm) | area (µm²) | wiring (fF) |
+|---|---|---|---|---|---|---|---|
+| nfet_array | nfet_01v8_lvt | 4 | 1.0 | 0.15 | 3.50 × 3.60 | 12.58 | 2.29 |
+| nfet_array_min | nfet_01v8_lvt | 3 | 0.42 | 0.15 | 3.07 × 3.02 | 9.26 | 1.56 |
+| nfet_array_input | nfet_01v8_lvt | 4 | 3.0 | 1.0 | 6.90 × 5.60 | 38.61 | 5.58 |
+| pfet_array | pfet_01v8_lvt | 2 | 2.0 | 0.35 | 3.15 × 4.71 | 14.82 | 4.85 |
+| pfet_array_long | pfet_01v8_lvt | 1 | 2.0 | 1.0 | 3.17 × 4.71 | 14.91 | 4.70 |
+| latch_core | both | 1 each | 0.42 | 0.15 and 0.35 | 4.18 × 6.72 | 28.07 | 7.60 |
