@@ -155,22 +155,6 @@ impl Transform {
         let b = self.apply(Point::new(r.x1, r.y1));
         Rect::new(a.x, a.y, b.x, b.y)
     }
-
-    /// This transform applied after `inner`.
-    pub fn compose(&self, inner: &Transform) -> Transform {
-        use Orientation::*;
-        let orientation = match (self.orientation, inner.orientation) {
-            (R0, o) | (o, R0) => o,
-            (MirrorX, MirrorX) | (MirrorY, MirrorY) | (R180, R180) => R0,
-            (MirrorX, MirrorY) | (MirrorY, MirrorX) => R180,
-            (MirrorX, R180) | (R180, MirrorX) => MirrorY,
-            (MirrorY, R180) | (R180, MirrorY) => MirrorX,
-        };
-        Transform {
-            offset: self.apply(inner.offset),
-            orientation,
-        }
-    }
 }
 
 #[cfg(test)]
@@ -191,13 +175,5 @@ mod tests {
         let t = Transform::new(100, 50, Orientation::MirrorX);
         let r = t.apply_rect(&Rect::new(0, 10, 40, 30));
         assert_eq!(r, Rect::new(100, 20, 140, 40));
-    }
-
-    #[test]
-    fn composed_transform_equals_applying_both() {
-        let outer = Transform::new(1000, -500, Orientation::MirrorY);
-        let inner = Transform::new(30, 70, Orientation::MirrorX);
-        let p = Point::new(5, 11);
-        assert_eq!(outer.compose(&inner).apply(p), outer.apply(inner.apply(p)));
     }
 }

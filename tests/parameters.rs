@@ -74,6 +74,16 @@ fn scratch(name: &str) -> PathBuf {
     folder
 }
 
+fn build(params: &Path, out: &Path) -> std::process::Output {
+    Command::new(env!("CARGO_BIN_EXE_column"))
+        .args(["build", "--params"])
+        .arg(params)
+        .arg("--out")
+        .arg(out)
+        .output()
+        .unwrap()
+}
+
 fn files_below(folder: &Path) -> Vec<PathBuf> {
     let mut found = Vec::new();
     let mut stack = vec![folder.to_path_buf()];
@@ -98,13 +108,7 @@ fn garbled_file_writes_nothing() {
     let garbled = NFET.replace("nfet_array", "second").replace("fingers = 2", "fingers = \"two\"");
     std::fs::write(&params, format!("{NFET}{garbled}")).unwrap();
     let out = folder.join("build");
-    let run = Command::new(env!("CARGO_BIN_EXE_column"))
-        .args(["build", "--params"])
-        .arg(&params)
-        .arg("--out")
-        .arg(&out)
-        .output()
-        .unwrap();
+    let run = build(&params, &out);
     assert!(!run.status.success());
     let message = String::from_utf8_lossy(&run.stderr);
     assert!(message.contains("mosfet_array[1].fingers"), "{message}");
@@ -113,11 +117,7 @@ fn garbled_file_writes_nothing() {
 
 #[test]
 fn missing_file_is_named() {
-    let run = Command::new(env!("CARGO_BIN_EXE_column"))
-        .args(["build", "--params", "no/such/library.toml", "--out"])
-        .arg(scratch("missing_file_is_named"))
-        .output()
-        .unwrap();
+    let run = build(Path::new("no/such/library.toml"), &scratch("missing_file_is_named"));
     assert!(!run.status.success());
     assert!(String::from_utf8_lossy(&run.stderr).contains("no/such/library.toml"));
 }
@@ -126,13 +126,7 @@ fn missing_file_is_named() {
 fn every_view_of_the_library_is_written() {
     let folder = scratch("every_view_is_written");
     let params = Path::new(env!("CARGO_MANIFEST_DIR")).join("params/library.toml");
-    let run = Command::new(env!("CARGO_BIN_EXE_column"))
-        .args(["build", "--params"])
-        .arg(&params)
-        .arg("--out")
-        .arg(&folder)
-        .output()
-        .unwrap();
+    let run = build(&params, &folder);
     assert!(run.status.success(), "{}", String::from_utf8_lossy(&run.stderr));
     let library = Library::load(&params).unwrap();
     for cell in &library.cells {
