@@ -126,7 +126,7 @@ impl Cell {
         self.devices.push(device);
     }
 
-    /// Places a subcell; `connections` are the parent's nets in the subcell's port order.
+    /// Places a subcell. `connections` are the parent's nets in the subcell's port order.
     pub fn place(&mut self, name: &str, cell: Rc<Cell>, transform: Transform, connections: &[&str]) -> Result<Instance> {
         if connections.len() != cell.ports.len() {
             return Err(Error::parameter(

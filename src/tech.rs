@@ -184,7 +184,7 @@ impl DeviceKind {
 
     /// The union of the kit's continuous bins for this kind, read off
     /// libs.tech/combined/continuous/models_fet.spice. The bins of each kind
-    /// tile this range without gaps; a test reads the kit's file and checks both.
+    /// tile this range without gaps. A test reads the kit's file and checks both.
     pub fn bins(&self) -> BinRange {
         match self {
             DeviceKind::NfetLvt => BinRange {
@@ -209,7 +209,7 @@ impl DeviceKind {
     }
 }
 
-/// One transistor finger size of a given kind; it can only be built inside
+/// One transistor finger size of a given kind. It can only be built inside
 /// the kit's model bins and on the grid.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
 pub struct Mosfet {

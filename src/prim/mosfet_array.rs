@@ -16,8 +16,8 @@ pub struct MosfetArray {
 }
 
 // Heights above and below the diffusion, in nanometres. The gate contacts sit
-// licon.9 above it; the drain strap clears the gate pad by m1.2; the source
-// strap clears the lowest drain mcon's met1 by m1.2.
+// licon.9 above it. The drain strap clears the gate pad, and the source strap
+// clears the met1 of the lowest drain mcon, each by m1.2.
 const GATE_CONTACT_GAP: i64 = LICON_9_POLY_CONTACT_SPACE_PDIFF;
 const GATE_BAR_HEIGHT: i64 = LICON_1_SIZE + 2 * LICON_8_POLY_ENCLOSURE;
 const GATE_PAD_HEIGHT: i64 = LICON_1_SIZE + 2 * M1_5_ENCLOSURE_MCON;
