@@ -3,9 +3,9 @@ Design review of the comparator
 
 Both reviews of the comparator came before any of it was built, so that each
 fault found on paper turns into a rule for the circuit or its benches and a
-test or run that shows the rule holds. This table collects both reviews of the comparator's
-architecture ("Column readout IP on SKY130: architecture") and what we have
-done about each finding. The comparator, its sizing and its benches are not
+test or run that shows the rule holds. This table collects both reviews of the
+comparator's architecture ("Column readout IP on SKY130: architecture") and
+what we have done about each finding. The comparator, its sizing and its benches are not
 built yet, so most rules wait on the pending list (``signoff/pending``) under
 the specification row they belong to.
 

@@ -158,7 +158,6 @@ impl Library {
             if !names.insert(cell.name.clone()) {
                 return Err(Error::parameter("name", &cell.name, "names two library cells"));
             }
-            cell.validate()?;
         }
         Ok(Library { cells })
     }

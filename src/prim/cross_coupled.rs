@@ -2,7 +2,7 @@ use std::rc::Rc;
 
 use crate::cell::Cell;
 use crate::error::Result;
-use crate::geom::{Orientation, Point, Rect, Transform};
+use crate::geom::{Orientation, Point, Rect, Transform, GRID};
 use crate::prim::guard_ring::{GuardRing, TapKind, RING_CLEARANCE, RING_TAP_WIDTH};
 use crate::prim::mosfet_array::MosfetArray;
 use crate::tech::rule::*;
@@ -78,7 +78,7 @@ impl CrossCoupledPair {
         let drain_x = |x: i64| {
             let low = n_pads.drain.x0.max(p_pads.drain.x0);
             let high = n_pads.drain.x1.min(p_pads.drain.x1);
-            x + (low + high) / 2 / 5 * 5
+            x + (low + high) / 2 / GRID * GRID
         };
         let n_gate_y = n_pads.gate.centre().y;
         let n_drain_y = n_pads.drain.centre().y;
