@@ -7,7 +7,7 @@ use toml::{Table, Value};
 use crate::cell::Cell;
 use crate::error::{Error, Result};
 use crate::geom::nm_from_um;
-use crate::prim::{ringed_array, CrossCoupledPair, MosfetArray};
+use crate::prim::{ringed_array, CrossCoupledPair, MosfetArray, TailSide};
 use crate::tech::{DeviceKind, Mosfet};
 use crate::write::{gds, spice, Output};
 
@@ -145,12 +145,17 @@ impl Library {
         }
 
         for (i, value) in entries(&table, "cross_coupled_pair")?.into_iter().enumerate() {
-            let entry = Entry::new(format!("cross_coupled_pair[{i}]"), value, &["name", "nfet", "pfet"])?;
+            let entry = Entry::new(format!("cross_coupled_pair[{i}]"), value, &["name", "nfet", "pfet", "tail"])?;
             let name = cell_name(&entry)?;
             let sizes = ["width_um", "length_um", "fingers"];
             let nfet = mosfet_array(&entry.entry("nfet", &sizes)?, DeviceKind::NfetLvt)?;
             let pfet = mosfet_array(&entry.entry("pfet", &sizes)?, DeviceKind::PfetLvt)?;
-            cells.push(CrossCoupledPair { nfet, pfet }.build(&name)?);
+            let tail = match entry.text("tail")? {
+                "nfet" => TailSide::Nfet,
+                "pfet" => TailSide::Pfet,
+                other => return Err(Error::parameter(entry.key("tail"), other, "is not nfet or pfet")),
+            };
+            cells.push(CrossCoupledPair { nfet, pfet, tail }.build(&name)?);
         }
 
         let mut names = BTreeSet::new();

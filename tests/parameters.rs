@@ -56,6 +56,7 @@ fn cross_coupled_pair_refuses_a_short_pfet() {
 name = "latch_core"
 nfet = { width_um = 0.42, length_um = 0.15, fingers = 1 }
 pfet = { width_um = 0.42, length_um = 0.3, fingers = 1 }
+tail = "nfet"
 "#;
     let message = refusal(text);
     assert!(message.contains("cross_coupled_pair[0].pfet.length_um = 300 nm"), "{message}");

@@ -55,7 +55,7 @@ fn gds_reads_back_with_its_cells_layers_and_pin_labels() {
             _ => None,
         })
         .collect();
-    assert_eq!(labels, ["q", "qb", "ptail", "vdd", "vss"].into_iter().collect());
+    assert_eq!(labels, ["q", "qb", "tail", "vdd", "vss"].into_iter().collect());
     assert_eq!(gds.units.db_unit(), 1e-9);
 }
 

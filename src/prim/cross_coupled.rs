@@ -8,17 +8,26 @@ use crate::prim::mosfet_array::MosfetArray;
 use crate::tech::rule::*;
 use crate::tech::{Layer, MET1, MET2, VIA};
 
+/// The side of the latch whose sources meet on the tail node.
+#[derive(Debug, Clone, Copy, PartialEq, Eq)]
+pub enum TailSide {
+    /// nfet sources on `tail`, pulled down by an nfet latch tail; pfet sources on vdd.
+    Nfet,
+    /// pfet sources on `tail`, fed by a pfet latch tail; nfet sources on vss.
+    Pfet,
+}
+
 /// The latch core: two inverters wired head to tail. The nfets sit in a p+ ring,
 /// the pfets above them in an n-well with its n+ ring, mirrored so that their
-/// drains face the nfets' drains. The pfet sources meet on `ptail`, which the
-/// latch tail feeds.
+/// drains face the nfets' drains.
 #[derive(Debug, Clone, PartialEq)]
 pub struct CrossCoupledPair {
     pub nfet: MosfetArray,
     pub pfet: MosfetArray,
+    pub tail: TailSide,
 }
 
-pub const PORTS: [&str; 5] = ["q", "qb", "ptail", "vdd", "vss"];
+pub const PORTS: [&str; 5] = ["q", "qb", "tail", "vdd", "vss"];
 
 // Room between two arrays in one ring, whose outer shapes are lvtn and implant.
 const ARRAY_GAP: i64 = LVTN_2_SPACE;
@@ -49,8 +58,12 @@ impl CrossCoupledPair {
         let p_box = pfet.bbox();
         let left = n_box.x0.min(p_box.x0);
         let pitch = n_box.x1.max(p_box.x1) - left + ARRAY_GAP;
-        let n1 = cell.place("n1", nfet.clone(), Transform::translate(0, 0), &["q", "qb", "vss", "vss"])?;
-        let n2 = cell.place("n2", nfet.clone(), Transform::translate(pitch, 0), &["qb", "q", "vss", "vss"])?;
+        let (n_source, p_source) = match self.tail {
+            TailSide::Nfet => ("tail", "vdd"),
+            TailSide::Pfet => ("vss", "tail"),
+        };
+        let n1 = cell.place("n1", nfet.clone(), Transform::translate(0, 0), &["q", "qb", n_source, "vss"])?;
+        let n2 = cell.place("n2", nfet.clone(), Transform::translate(pitch, 0), &["qb", "q", n_source, "vss"])?;
         let n_hole = n1.bbox().union(&n2.bbox()).grow(RING_CLEARANCE);
         let p_ring = GuardRing::new(TapKind::P, n_hole)?;
         let p_ring_cell = p_ring.build(&format!("{name}_ptap_ring"), "vss")?;
@@ -65,8 +78,8 @@ impl CrossCoupledPair {
         // pfets mirrored above, drains down
         let p_hole_y0 = n_ring_y0 + RING_TAP_WIDTH;
         let p_offset = p_hole_y0 + RING_CLEARANCE + p_box.y1;
-        let p1 = cell.place("p1", pfet.clone(), Transform::new(0, p_offset, Orientation::MirrorX), &["q", "qb", "ptail", "vdd"])?;
-        let p2 = cell.place("p2", pfet.clone(), Transform::new(pitch, p_offset, Orientation::MirrorX), &["qb", "q", "ptail", "vdd"])?;
+        let p1 = cell.place("p1", pfet.clone(), Transform::new(0, p_offset, Orientation::MirrorX), &["q", "qb", p_source, "vdd"])?;
+        let p2 = cell.place("p2", pfet.clone(), Transform::new(pitch, p_offset, Orientation::MirrorX), &["qb", "q", p_source, "vdd"])?;
         let p_hole = p1.bbox().union(&p2.bbox()).grow(RING_CLEARANCE);
         let p_hole = Rect::new(p_hole.x0.min(n_hole.x0), p_hole_y0, p_hole.x1.max(n_hole.x1), p_hole.y1);
         let n_ring = GuardRing::new(TapKind::N, p_hole)?;
@@ -104,16 +117,17 @@ impl CrossCoupledPair {
         cell.pin("qb", MET1, qb_track);
         cell.pin("q", MET1, q_track);
 
-        // nfet sources down to the p+ ring
-        for array in [&n1, &n2] {
+        // sources: the tail side joined on tail, the other side to its ring
+        let (tail_arrays, rail_arrays, rail) = match self.tail {
+            TailSide::Nfet => ([&n1, &n2], [&p1, &p2], n_ring.top_metal()),
+            TailSide::Pfet => ([&p1, &p2], [&n1, &n2], p_ring.bottom_metal()),
+        };
+        for array in rail_arrays {
             let source = array.pin("s")?;
-            cell.rect(MET1, Rect::new(source.x0, p_ring.bottom_metal().y0, source.x1, source.y1));
+            cell.rect(MET1, source.union(&Rect::new(source.x0, rail.y0, source.x1, rail.y1)));
         }
-
-        // pfet sources joined on ptail
-        let s1 = p1.pin("s")?;
-        let s2 = p2.pin("s")?;
-        cell.pin("ptail", MET1, s1.union(&s2));
+        let joined = tail_arrays[0].pin("s")?.union(&tail_arrays[1].pin("s")?);
+        cell.pin("tail", MET1, joined);
 
         // supply pins on the rings
         cell.pin("vdd", MET1, n_ring.top_metal());

@@ -2,7 +2,7 @@ mod cross_coupled;
 mod guard_ring;
 mod mosfet_array;
 
-pub use cross_coupled::CrossCoupledPair;
+pub use cross_coupled::{CrossCoupledPair, TailSide};
 pub use guard_ring::{GuardRing, TapKind};
 pub use mosfet_array::{ArrayPads, MosfetArray};
 
