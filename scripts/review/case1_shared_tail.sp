@@ -15,7 +15,7 @@ Case 1 of the second review: shared input tail against a tail per pair
 .param w_cap=6 l_cap=4 w_precharge=1 l_precharge=0.35
 .param c_node=20f
 
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .option TEMP=27
 

@@ -8,7 +8,7 @@ Case 3 of the second review: output inverter threshold against a shared latch no
 .param w_pfet_narrow=0.42 w_pfet_wide=0.84
 
 * The corner is the section name on this line.
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .temp 27
 .option TEMP=27
 

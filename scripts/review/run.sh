@@ -6,6 +6,9 @@ here=$(cd "$(dirname "$0")" && pwd)
 out=${1:-/tmp/review7}
 mkdir -p "$out"
 
+# The decks' .lib lines name $PDK_ROOT, which ngspice expands from the environment.
+: "${PDK_ROOT:?PDK_ROOT must name the folder that holds sky130A}"
+
 # Decks read .spiceinit from the working folder.
 cd "$here"
 
