@@ -15,6 +15,8 @@ pub enum Error {
     Kit { path: PathBuf, reason: String },
     Io { path: PathBuf, source: std::io::Error },
     Gds { path: PathBuf, reason: String },
+    /// An extracted netlist could not be read or lacks what was asked of it.
+    Extracted { path: PathBuf, reason: String },
 }
 
 pub type Result<T> = std::result::Result<T, Error>;
@@ -47,6 +49,7 @@ impl fmt::Display for Error {
             Error::Kit { path, reason } => write!(f, "kit file {}: {reason}", path.display()),
             Error::Io { path, source } => write!(f, "{}: {source}", path.display()),
             Error::Gds { path, reason } => write!(f, "GDS {}: {reason}", path.display()),
+            Error::Extracted { path, reason } => write!(f, "extracted netlist {}: {reason}", path.display()),
         }
     }
 }

@@ -2,6 +2,7 @@ pub mod cell;
 pub mod error;
 pub mod geom;
 pub mod library;
+pub mod parasitics;
 pub mod prim;
 pub mod tech;
 pub mod write;

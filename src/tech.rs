@@ -100,6 +100,8 @@ pub mod rule {
     /// ct.2: mcon spacing.
     pub const CT_2_SPACE: i64 = 190;
 
+    /// m1.1: met1 width.
+    pub const M1_1_WIDTH: i64 = 140;
     /// m1.2: met1 spacing.
     pub const M1_2_SPACE: i64 = 140;
     /// m1.4: met1 enclosure of mcon.
@@ -114,6 +116,10 @@ pub mod rule {
     /// via.5a: met1 enclosure of via on two adjacent sides.
     pub const VIA_5A_ENCLOSURE: i64 = 85;
 
+    /// m2.1: met2 width.
+    pub const M2_1_WIDTH: i64 = 140;
+    /// m2.2: met2 spacing.
+    pub const M2_2_SPACE: i64 = 140;
     /// m2.4: met2 enclosure of via.
     pub const M2_4_ENCLOSURE_VIA: i64 = 55;
     /// m2.5: met2 enclosure of via on two adjacent sides.

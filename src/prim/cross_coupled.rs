@@ -1,12 +1,12 @@
 use std::rc::Rc;
 
 use crate::cell::Cell;
-use crate::error::Result;
+use crate::error::{Error, Result};
 use crate::geom::{Orientation, Point, Rect, Transform, GRID};
 use crate::prim::guard_ring::{GuardRing, TapKind, RING_CLEARANCE, RING_TAP_WIDTH};
 use crate::prim::mosfet_array::MosfetArray;
 use crate::tech::rule::*;
-use crate::tech::{Layer, MET1, MET2, VIA};
+use crate::tech::{MET1, MET2, VIA};
 
 /// The side of the latch whose sources meet on the tail node.
 #[derive(Debug, Clone, Copy, PartialEq, Eq)]
@@ -17,9 +17,10 @@ pub enum TailSide {
     Pfet,
 }
 
-/// The latch core: two inverters wired head to tail. The nfets sit in a p+ ring,
-/// the pfets above them in an n-well with its n+ ring, mirrored so that their
-/// drains face the nfets' drains.
+/// The latch core: two inverters wired head to tail, drawn mirror-symmetric
+/// about x = 0 so that q and qb carry the same wiring. The nfets sit in a p+
+/// ring, the pfets above them in an n-well with its n+ ring, flipped so that
+/// their drains face the nfets' drains.
 #[derive(Debug, Clone, PartialEq)]
 pub struct CrossCoupledPair {
     pub nfet: MosfetArray,
@@ -33,6 +34,16 @@ pub const PORTS: [&str; 5] = ["q", "qb", "tail", "vdd", "vss"];
 const ARRAY_GAP: i64 = LVTN_2_SPACE;
 const RISER_WIDTH: i64 = VIA_1A_SIZE + 2 * M2_4_ENCLOSURE_VIA;
 const TRACK_HEIGHT: i64 = VIA_1A_SIZE + 2 * VIA_4A_ENCLOSURE;
+const TRACK_END: i64 = VIA_1A_SIZE / 2 + VIA_5A_ENCLOSURE;
+
+// q and qb change tracks at the axis, one over the other. Each leg of the
+// crossing carries a via enclosed by m2.5 across it, so that the leg can stop
+// at the A track's lower edge. The legs sit as close to the axis as q's track
+// end and qb's leg on the same track allow.
+const LEG_WIDTH: i64 = VIA_1A_SIZE + 2 * M2_5_ENCLOSURE_VIA;
+const LEG_X: i64 = (TRACK_END + LEG_WIDTH / 2 + M1_2_SPACE + 2 * GRID - 1) / (2 * GRID) * GRID;
+const CROSSING_HALF_WIDTH: i64 = LEG_X + LEG_WIDTH / 2;
+const BRIDGE_HEIGHT: i64 = if M1_1_WIDTH > M2_1_WIDTH { M1_1_WIDTH } else { M2_1_WIDTH };
 
 fn via_at(cell: &mut Cell, x: i64, y: i64) -> Rect {
     let via = Rect::centred(Point::new(x, y), VIA_1A_SIZE, VIA_1A_SIZE);
@@ -40,9 +51,9 @@ fn via_at(cell: &mut Cell, x: i64, y: i64) -> Rect {
     via
 }
 
-fn riser(cell: &mut Cell, layer: Layer, x: i64, y0: i64, y1: i64) {
+fn riser(x: i64, y0: i64, y1: i64) -> Rect {
     let reach = VIA_1A_SIZE / 2 + M2_5_ENCLOSURE_VIA;
-    cell.rect(layer, Rect::new(x - RISER_WIDTH / 2, y0.min(y1) - reach, x + RISER_WIDTH / 2, y0.max(y1) + reach));
+    Rect::new(x - RISER_WIDTH / 2, y0.min(y1) - reach, x + RISER_WIDTH / 2, y0.max(y1) + reach)
 }
 
 impl CrossCoupledPair {
@@ -52,70 +63,101 @@ impl CrossCoupledPair {
         let pfet = self.pfet.build()?;
         let n_pads = self.nfet.pads();
         let p_pads = self.pfet.pads();
-
-        // nfets side by side, sharing the left edge of their gate pads with the pfets
-        let n_box = nfet.bbox();
-        let p_box = pfet.bbox();
-        let left = n_box.x0.min(p_box.x0);
-        let pitch = n_box.x1.max(p_box.x1) - left + ARRAY_GAP;
         let (n_source, p_source) = match self.tail {
             TailSide::Nfet => ("tail", "vdd"),
             TailSide::Pfet => ("vss", "tail"),
         };
-        let n1 = cell.place("n1", nfet.clone(), Transform::translate(0, 0), &["q", "qb", n_source, "vss"])?;
-        let n2 = cell.place("n2", nfet.clone(), Transform::translate(pitch, 0), &["qb", "q", n_source, "vss"])?;
+
+        // drain risers land on both drain pads
+        let low = n_pads.drain.x0.max(p_pads.drain.x0);
+        let high = n_pads.drain.x1.min(p_pads.drain.x1);
+        if high - low < RISER_WIDTH {
+            return Err(Error::parameter(
+                "pfet",
+                self.pfet.name(),
+                format!("leaves {} nm of drain pad over the nfet's for the drain riser", high - low),
+            ));
+        }
+        let drain_x = (low + high) / 2 / GRID * GRID;
+        let gate_x = n_pads.gate.centre().x;
+
+        // right half at R0 with the gates inside, left half its mirror image
+        let n_box = nfet.bbox();
+        let p_box = pfet.bbox();
+        let offset = (ARRAY_GAP / 2 - n_box.x0.min(p_box.x0))
+            .max(CROSSING_HALF_WIDTH + M2_2_SPACE + RISER_WIDTH / 2 - gate_x);
+        let n1 = cell.place("n1", nfet.clone(), Transform::new(-offset, 0, Orientation::MirrorY), &["q", "qb", n_source, "vss"])?;
+        let n2 = cell.place("n2", nfet.clone(), Transform::new(offset, 0, Orientation::R0), &["qb", "q", n_source, "vss"])?;
         let n_hole = n1.bbox().union(&n2.bbox()).grow(RING_CLEARANCE);
         let p_ring = GuardRing::new(TapKind::P, n_hole)?;
         let p_ring_cell = p_ring.build(&format!("{name}_ptap_ring"), "vss")?;
         cell.place("pring", p_ring_cell, Transform::default(), &["vss"])?;
 
-        // tracks between the rings
-        let qb_track_y0 = p_ring.top_metal().y1 + M1_2_SPACE;
-        let q_track_y0 = qb_track_y0 + TRACK_HEIGHT + M1_2_SPACE;
-        let n_ring_y0 = q_track_y0 + TRACK_HEIGHT + M1_2_SPACE - M1_4_ENCLOSURE_MCON;
-        let n_ring_y0 = n_ring_y0.max(p_ring.outer().y1 + DIFFTAP_11_PTAP_SPACE_NWELL + DIFFTAP_10_NWELL_ENCLOSURE_NTAP);
+        // tracks A and B between the rings, with the crossing's bridge between them
+        let a_y0 = p_ring.top_metal().y1 + M1_2_SPACE;
+        let bridge_y0 = a_y0 + TRACK_HEIGHT + M1_2_SPACE;
+        let b_y0 = bridge_y0 + BRIDGE_HEIGHT + M1_2_SPACE;
+        let n_ring_y0 = (b_y0 + TRACK_HEIGHT + M1_2_SPACE - M1_4_ENCLOSURE_MCON)
+            .max(p_ring.outer().y1 + DIFFTAP_11_PTAP_SPACE_NWELL + DIFFTAP_10_NWELL_ENCLOSURE_NTAP);
 
-        // pfets mirrored above, drains down
+        // pfets flipped above, drains down
         let p_hole_y0 = n_ring_y0 + RING_TAP_WIDTH;
         let p_offset = p_hole_y0 + RING_CLEARANCE + p_box.y1;
-        let p1 = cell.place("p1", pfet.clone(), Transform::new(0, p_offset, Orientation::MirrorX), &["q", "qb", p_source, "vdd"])?;
-        let p2 = cell.place("p2", pfet.clone(), Transform::new(pitch, p_offset, Orientation::MirrorX), &["qb", "q", p_source, "vdd"])?;
+        let p1 = cell.place("p1", pfet.clone(), Transform::new(-offset, p_offset, Orientation::R180), &["q", "qb", p_source, "vdd"])?;
+        let p2 = cell.place("p2", pfet.clone(), Transform::new(offset, p_offset, Orientation::MirrorX), &["qb", "q", p_source, "vdd"])?;
         let p_hole = p1.bbox().union(&p2.bbox()).grow(RING_CLEARANCE);
         let p_hole = Rect::new(p_hole.x0.min(n_hole.x0), p_hole_y0, p_hole.x1.max(n_hole.x1), p_hole.y1);
         let n_ring = GuardRing::new(TapKind::N, p_hole)?;
         let n_ring_cell = n_ring.build(&format!("{name}_ntap_ring"), "vdd")?;
         cell.place("nring", n_ring_cell, Transform::default(), &["vdd"])?;
 
-        // risers: qb to the left gates, q to the left drains, q to the right gates, qb to the right drains
-        let n_gate = |x: i64| n_pads.gate.centre().x + x;
-        let drain_x = |x: i64| {
-            let low = n_pads.drain.x0.max(p_pads.drain.x0);
-            let high = n_pads.drain.x1.min(p_pads.drain.x1);
-            x + (low + high) / 2 / GRID * GRID
-        };
+        // q's risers: the left drains and the right gates
         let n_gate_y = n_pads.gate.centre().y;
         let n_drain_y = n_pads.drain.centre().y;
-        let p_gate_y = p1.transform.apply(Point::new(0, p_pads.gate.centre().y)).y;
-        let p_drain_y = p1.transform.apply(Point::new(0, p_pads.drain.centre().y)).y;
-        let qb_track_y = qb_track_y0 + TRACK_HEIGHT / 2;
-        let q_track_y = q_track_y0 + TRACK_HEIGHT / 2;
-        let risers = [
-            ("qb", n_gate(0), n_gate_y, p_gate_y, qb_track_y),
-            ("q", drain_x(0), n_drain_y, p_drain_y, q_track_y),
-            ("q", n_gate(pitch), n_gate_y, p_gate_y, q_track_y),
-            ("qb", drain_x(pitch), n_drain_y, p_drain_y, qb_track_y),
-        ];
-        for (_, x, bottom, top, track) in risers {
-            via_at(&mut cell, x, bottom);
-            via_at(&mut cell, x, top);
-            via_at(&mut cell, x, track);
-            riser(&mut cell, MET2, x, bottom, top);
+        let p_gate_y = p2.transform.apply(Point::new(0, p_pads.gate.centre().y)).y;
+        let p_drain_y = p2.transform.apply(Point::new(0, p_pads.drain.centre().y)).y;
+        let a_y = a_y0 + TRACK_HEIGHT / 2;
+        let b_y = b_y0 + TRACK_HEIGHT / 2;
+        let drain = offset + drain_x;
+        let gate = offset + gate_x;
+        let mut q_metal = Vec::new();
+        let mut q_vias = Vec::new();
+        for (x, bottom, top, track) in [(-drain, n_drain_y, p_drain_y, a_y), (gate, n_gate_y, p_gate_y, b_y)] {
+            q_vias.extend([Point::new(x, bottom), Point::new(x, top), Point::new(x, track)]);
+            q_metal.push((MET2, riser(x, bottom, top)));
         }
-        let reach = VIA_1A_SIZE / 2 + VIA_5A_ENCLOSURE;
-        let qb_track = Rect::new(risers[0].1 - reach, qb_track_y0, risers[3].1 + reach, qb_track_y0 + TRACK_HEIGHT);
-        let q_track = Rect::new(risers[1].1 - reach, q_track_y0, risers[2].1 + reach, q_track_y0 + TRACK_HEIGHT);
-        cell.pin("qb", MET1, qb_track);
+
+        // q on track A at the left and on track B at the right
+        let q_track = Rect::new(-drain - TRACK_END, a_y0, -LEG_X + TRACK_END, a_y0 + TRACK_HEIGHT);
+        q_metal.push((MET1, Rect::new(LEG_X - TRACK_END, b_y0, gate + TRACK_END, b_y0 + TRACK_HEIGHT)));
+
+        // qb is q mirrored
+        let mirror = Transform::new(0, 0, Orientation::MirrorY);
+        for (layer, rect) in &q_metal {
+            cell.rect(*layer, *rect);
+            cell.rect(*layer, mirror.apply_rect(rect));
+        }
+        for via in &q_vias {
+            via_at(&mut cell, via.x, via.y);
+            let image = mirror.apply(*via);
+            via_at(&mut cell, image.x, image.y);
+        }
         cell.pin("q", MET1, q_track);
+        cell.pin("qb", MET1, mirror.apply_rect(&q_track));
+
+        // the crossing: q's legs and bridge on met2, qb's the same shapes mirrored on met1
+        let bridge_y1 = bridge_y0 + BRIDGE_HEIGHT;
+        let crossing = [
+            Rect::new(-LEG_X - LEG_WIDTH / 2, a_y0, -LEG_X + LEG_WIDTH / 2, bridge_y1),
+            Rect::new(-CROSSING_HALF_WIDTH, bridge_y0, CROSSING_HALF_WIDTH, bridge_y1),
+            Rect::new(LEG_X - LEG_WIDTH / 2, bridge_y0, LEG_X + LEG_WIDTH / 2, b_y0 + TRACK_HEIGHT),
+        ];
+        for rect in crossing {
+            cell.rect(MET2, rect);
+            cell.rect(MET1, mirror.apply_rect(&rect));
+        }
+        via_at(&mut cell, -LEG_X, a_y);
+        via_at(&mut cell, LEG_X, b_y);
 
         // sources: the tail side joined on tail, the other side to its ring
         let (tail_arrays, rail_arrays, rail) = match self.tail {
