@@ -35,18 +35,32 @@ ring is signed off inside the cells that use it rather than alone.
 ## Latch core
 
 Two inverters wired head to tail. The nfets sit in a p+ ring tied to vss. The
-pfets sit above them in an n-well ring tied to vdd, mirrored so that each
-pfet's drain faces its nfet's drain. Between the rings, two met1 tracks carry q
-and qb, and met2 risers join them to the drains and the cross-coupled gates.
-The pfet sources meet on ptail, where the latch tail connects.
+pfets sit above them in an n-well ring tied to vdd, flipped so that each pfet's
+drain faces its nfet's drain. Between the rings, two met1 tracks carry q and
+qb, and met2 risers join them to the drains and the cross-coupled gates.
+
+The cell is drawn mirror-symmetric about its vertical axis, so that q and qb
+carry the same wiring. The generator places the right inverter with its gates
+towards the axis, places the left one as its mirror image, draws the wiring of
+q once and draws qb as its mirror image. Two nets that connect the two halves
+must cross on the axis, where a mirror image would put both on one layer. q and
+qb therefore change tracks at the axis through the same three rectangles, q's
+on met2 with a via at each end and qb's on met1. Those two vias are the only
+shapes of q that qb lacks.
+
+The side that carries the tail is a parameter. With `tail = "nfet"`, the
+comparator's polarity, the nfet sources meet on `tail`, which the nfet latch
+tail pulls down, and the pfet sources sit on vdd. With `tail = "pfet"`, the
+thesis's polarity, the pfet sources meet on `tail` and the nfet sources sit on
+vss.
 
 | port | function |
 |---|---|
 | q | drains of the left inverter, gates of the right |
 | qb | drains of the right inverter, gates of the left |
-| ptail | pfet sources |
-| vdd | n-well ring |
-| vss | p+ ring and nfet sources |
+| tail | the sources of the tail side, joined on met1 |
+| vdd | n-well ring, and the pfet sources when the tail is on the nfets |
+| vss | p+ ring, and the nfet sources when the tail is on the pfets |
 
 ## Sign-off figures
 
