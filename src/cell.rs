@@ -2,7 +2,7 @@ use std::collections::BTreeSet;
 use std::rc::Rc;
 
 use crate::error::{Error, Result};
-use crate::geom::{Rect, Transform};
+use crate::geom::{Rect, Transform, GRID};
 use crate::tech::{Layer, Mosfet};
 
 #[derive(Debug, Clone, PartialEq)]
@@ -188,6 +188,7 @@ impl Cell {
                     return Err(Error::OffGrid {
                         what: format!("{} shape on {} at {:?}", cell.name, shape.layer.name, shape.rect),
                         value: shape.rect.x0,
+                        grid: GRID,
                     });
                 }
             }

@@ -9,8 +9,8 @@ pub enum Error {
         value: String,
         reason: String,
     },
-    /// A shape or coordinate is off the manufacturing grid.
-    OffGrid { what: String, value: i64 },
+    /// A shape or coordinate is off the manufacturing grid of `grid` nanometres.
+    OffGrid { what: String, value: i64, grid: i64 },
     /// A file of the kit could not be read or understood.
     Kit { path: PathBuf, reason: String },
     Io { path: PathBuf, source: std::io::Error },
@@ -41,9 +41,7 @@ impl fmt::Display for Error {
     fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
         match self {
             Error::Parameter { name, value, reason } => write!(f, "parameter {name} = {value}: {reason}"),
-            Error::OffGrid { what, value } => {
-                write!(f, "{what} = {value} nm is off the {} nm grid", crate::geom::GRID)
-            }
+            Error::OffGrid { what, value, grid } => write!(f, "{what} = {value} nm is off the {grid} nm grid"),
             Error::Kit { path, reason } => write!(f, "kit file {}: {reason}", path.display()),
             Error::Io { path, source } => write!(f, "{}: {source}", path.display()),
             Error::Gds { path, reason } => write!(f, "GDS {}: {reason}", path.display()),
