@@ -3,12 +3,14 @@ use std::path::PathBuf;
 
 #[derive(Debug)]
 pub enum Error {
-    /// A parameter is missing, garbled or outside what the kit allows.
+    /// A parameter is missing or outside what the kit allows.
     Parameter {
         name: String,
         value: String,
         reason: String,
     },
+    /// The parameter file, or a parameter in it, that the reader could not take.
+    Invalid { name: String, reason: String },
     /// A shape or coordinate is off the manufacturing grid of `grid` nanometres.
     OffGrid { what: String, value: i64, grid: i64 },
     /// A file of the kit could not be read or understood.
@@ -41,6 +43,7 @@ impl fmt::Display for Error {
     fn fmt(&self, f: &mut fmt::Formatter<'_>) -> fmt::Result {
         match self {
             Error::Parameter { name, value, reason } => write!(f, "parameter {name} = {value}: {reason}"),
+            Error::Invalid { name, reason } => write!(f, "parameter {name}: {reason}"),
             Error::OffGrid { what, value, grid } => write!(f, "{what} = {value} nm is off the {grid} nm grid"),
             Error::Kit { path, reason } => write!(f, "kit file {}: {reason}", path.display()),
             Error::Io { path, source } => write!(f, "{}: {source}", path.display()),

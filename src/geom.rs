@@ -1,5 +1,3 @@
-use crate::error::{Error, Result};
-
 /// Manufacturing grid of the kit, in nanometres.
 pub const GRID: i64 = 5;
 
@@ -7,21 +5,20 @@ pub fn on_grid(value: i64) -> bool {
     value % GRID == 0
 }
 
-/// Converts a length in micrometres, as written in parameter files, to nanometres.
-pub fn nm_from_um(name: &str, um: f64) -> Result<i64> {
+/// Converts a length in micrometres, as written in parameter files, to
+/// nanometres. Gives None unless the length is a whole number of nanometres
+/// on the grid.
+pub fn nm_from_um(um: f64) -> Option<i64> {
     if !um.is_finite() {
-        return Err(Error::parameter(name, um, "is not a finite number"));
+        return None;
     }
     let scaled = um * 1000.0;
     let nm = scaled.round();
     if (scaled - nm).abs() > 1e-6 {
-        return Err(Error::parameter(name, um, "is not a whole number of nanometres"));
+        return None;
     }
     let nm = nm as i64;
-    if !on_grid(nm) {
-        return Err(Error::parameter(name, um, format!("is off the {GRID} nm grid")));
-    }
-    Ok(nm)
+    on_grid(nm).then_some(nm)
 }
 
 #[derive(Debug, Clone, Copy, PartialEq, Eq, Hash, Default)]
@@ -163,11 +160,11 @@ mod tests {
 
     #[test]
     fn micrometres_convert_exactly_on_the_grid() {
-        assert_eq!(nm_from_um("l", 0.15).unwrap(), 150);
-        assert_eq!(nm_from_um("l", 0.345).unwrap(), 345);
-        assert!(nm_from_um("l", 0.1502).is_err());
-        assert!(nm_from_um("w", 0.421).is_err());
-        assert!(nm_from_um("w", f64::NAN).is_err());
+        assert_eq!(nm_from_um(0.15), Some(150));
+        assert_eq!(nm_from_um(0.345), Some(345));
+        assert_eq!(nm_from_um(0.1502), None);
+        assert_eq!(nm_from_um(0.421), None);
+        assert_eq!(nm_from_um(f64::NAN), None);
     }
 
     #[test]

@@ -2,11 +2,12 @@ use std::collections::BTreeSet;
 use std::path::Path;
 use std::rc::Rc;
 
-use toml::{Table, Value};
+use serde::de::{self, Unexpected};
+use serde::Deserialize;
 
 use crate::cell::Cell;
 use crate::error::{Error, Result};
-use crate::geom::nm_from_um;
+use crate::geom::{nm_from_um, GRID};
 use crate::prim::{ringed_array, CrossCoupledPair, MosfetArray, TailSide};
 use crate::tech::{DeviceKind, Mosfet};
 use crate::write::{gds, spice, Output};
@@ -17,145 +18,198 @@ pub struct Library {
     pub cells: Vec<Rc<Cell>>,
 }
 
-/// Reads the keys of one entry, naming the entry and key in every error.
-struct Entry<'a> {
-    context: String,
-    table: &'a Table,
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct ParameterFile {
+    #[serde(default)]
+    mosfet_array: Vec<ArrayEntry>,
+    #[serde(default)]
+    cross_coupled_pair: Vec<PairEntry>,
 }
 
-impl<'a> Entry<'a> {
-    fn new(context: String, value: &'a Value, allowed: &[&str]) -> Result<Entry<'a>> {
-        let table = value
-            .as_table()
-            .ok_or_else(|| Error::parameter(&context, value, "is not a table"))?;
-        for key in table.keys() {
-            if !allowed.contains(&key.as_str()) {
-                return Err(Error::parameter(format!("{context}.{key}"), &table[key], "is not a known parameter"));
-            }
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct ArrayEntry {
+    name: CellName,
+    kind: Kind,
+    width_um: Length,
+    length_um: Length,
+    fingers: Fingers,
+}
+
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct PairEntry {
+    name: CellName,
+    nfet: Sizes,
+    pfet: Sizes,
+    tail: Tail,
+}
+
+/// Finger sizes of one side of a pair, whose side fixes the device kind.
+#[derive(Deserialize)]
+#[serde(deny_unknown_fields)]
+struct Sizes {
+    width_um: Length,
+    length_um: Length,
+    fingers: Fingers,
+}
+
+/// A length written in micrometres, held in nanometres. Serde's f64 also
+/// takes a TOML integer, so `width_um = 1` reads as 1 um.
+#[derive(Clone, Copy, Deserialize)]
+#[serde(try_from = "f64")]
+struct Length(i64);
+
+#[derive(Clone, Copy, Deserialize)]
+#[serde(try_from = "i64")]
+struct Fingers(usize);
+
+#[derive(Deserialize)]
+#[serde(try_from = "String")]
+struct CellName(String);
+
+#[derive(Deserialize)]
+#[serde(try_from = "String")]
+struct Kind(DeviceKind);
+
+#[derive(Deserialize)]
+#[serde(try_from = "String")]
+struct Tail(TailSide);
+
+fn invalid(unexpected: Unexpected, expected: &str) -> de::value::Error {
+    de::Error::invalid_value(unexpected, &expected)
+}
+
+impl TryFrom<f64> for Length {
+    type Error = de::value::Error;
+
+    fn try_from(um: f64) -> std::result::Result<Length, Self::Error> {
+        match nm_from_um(um) {
+            Some(nm) if nm > 0 => Ok(Length(nm)),
+            _ => Err(invalid(
+                Unexpected::Float(um),
+                &format!("a positive length in micrometres on the {GRID} nm grid"),
+            )),
         }
-        Ok(Entry { context, table })
-    }
-
-    fn key(&self, key: &str) -> String {
-        format!("{}.{key}", self.context)
-    }
-
-    fn get(&self, key: &str) -> Result<&'a Value> {
-        self.table.get(key).ok_or_else(|| Error::missing(self.key(key)))
-    }
-
-    fn text(&self, key: &str) -> Result<&'a str> {
-        let value = self.get(key)?;
-        value
-            .as_str()
-            .ok_or_else(|| Error::parameter(self.key(key), value, "is not a string"))
-    }
-
-    fn length(&self, key: &str) -> Result<i64> {
-        let value = self.get(key)?;
-        let um = match value {
-            Value::Float(f) => *f,
-            Value::Integer(i) => *i as f64,
-            _ => return Err(Error::parameter(self.key(key), value, "is not a number of micrometres")),
-        };
-        if um <= 0.0 {
-            return Err(Error::parameter(self.key(key), value, "must be positive"));
-        }
-        nm_from_um(&self.key(key), um)
-    }
-
-    fn count(&self, key: &str) -> Result<usize> {
-        let value = self.get(key)?;
-        match value.as_integer() {
-            Some(n) if n >= 1 => Ok(n as usize),
-            _ => Err(Error::parameter(self.key(key), value, "is not a whole number of at least 1")),
-        }
-    }
-
-    fn entry(&self, key: &str, allowed: &[&str]) -> Result<Entry<'a>> {
-        Entry::new(self.key(key), self.get(key)?, allowed)
     }
 }
 
-fn mosfet_array(entry: &Entry, kind: DeviceKind) -> Result<MosfetArray> {
-    let width = entry.length("width_um")?;
-    let length = entry.length("length_um")?;
-    let mosfet = Mosfet::new(kind, width, length).map_err(|e| match e {
-        Error::Parameter { name, value, reason } => Error::Parameter {
-            name: entry.key(if name == "w" { "width_um" } else { "length_um" }),
-            value,
-            reason,
+impl TryFrom<i64> for Fingers {
+    type Error = de::value::Error;
+
+    fn try_from(count: i64) -> std::result::Result<Fingers, Self::Error> {
+        match usize::try_from(count) {
+            Ok(count) if count >= 1 => Ok(Fingers(count)),
+            _ => Err(invalid(Unexpected::Signed(count), "a whole number of at least 1")),
+        }
+    }
+}
+
+impl TryFrom<String> for CellName {
+    type Error = de::value::Error;
+
+    fn try_from(name: String) -> std::result::Result<CellName, Self::Error> {
+        let mut chars = name.chars();
+        let valid = chars.next().is_some_and(|c| c.is_ascii_alphabetic())
+            && chars.all(|c| c.is_ascii_alphanumeric() || c == '_');
+        if !valid {
+            return Err(invalid(
+                Unexpected::Str(&name),
+                "a cell name of letters, digits and _ that starts with a letter",
+            ));
+        }
+        Ok(CellName(name))
+    }
+}
+
+impl TryFrom<String> for Kind {
+    type Error = de::value::Error;
+
+    fn try_from(name: String) -> std::result::Result<Kind, Self::Error> {
+        DeviceKind::from_name(&name).map(Kind).ok_or_else(|| {
+            invalid(
+                Unexpected::Str(&name),
+                "one of nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt",
+            )
+        })
+    }
+}
+
+impl TryFrom<String> for Tail {
+    type Error = de::value::Error;
+
+    fn try_from(name: String) -> std::result::Result<Tail, Self::Error> {
+        match name.as_str() {
+            "nfet" => Ok(Tail(TailSide::Nfet)),
+            "pfet" => Ok(Tail(TailSide::Pfet)),
+            _ => Err(invalid(Unexpected::Str(&name), "nfet or pfet")),
+        }
+    }
+}
+
+impl ArrayEntry {
+    fn sizes(&self) -> Sizes {
+        Sizes {
+            width_um: self.width_um,
+            length_um: self.length_um,
+            fingers: self.fingers,
+        }
+    }
+}
+
+impl Sizes {
+    /// The array of these sizes. `entry` is the path of the sizes in the file,
+    /// so that a size outside the kit's bins is named by its key.
+    fn array(&self, kind: DeviceKind, entry: &str) -> Result<MosfetArray> {
+        let mosfet = Mosfet::new(kind, self.width_um.0, self.length_um.0).map_err(|error| match error {
+            Error::Parameter { name, value, reason } => Error::Parameter {
+                name: format!("{entry}.{}", if name == "w" { "width_um" } else { "length_um" }),
+                value,
+                reason,
+            },
+            other => other,
+        })?;
+        MosfetArray::new(mosfet, self.fingers.0)
+    }
+}
+
+/// Serde reports a missing key on the table that lacks it and names the key
+/// only in its message, in the fixed form "missing field `key`". We move the
+/// key onto the path so that the refusal names it like any other.
+fn refusal(error: serde_path_to_error::Error<toml::de::Error>) -> Error {
+    let path = error.path().to_string();
+    let message = error.inner().message();
+    match message.strip_prefix("missing field `").and_then(|rest| rest.strip_suffix('`')) {
+        Some(key) => Error::missing(format!("{path}.{key}")),
+        None => Error::Invalid {
+            name: path,
+            reason: message.to_string(),
         },
-        other => other,
-    })?;
-    MosfetArray::new(mosfet, entry.count("fingers")?)
-}
-
-fn device_kind(entry: &Entry) -> Result<DeviceKind> {
-    let name = entry.text("kind")?;
-    DeviceKind::from_name(name).ok_or_else(|| {
-        Error::parameter(
-            entry.key("kind"),
-            name,
-            "is not one of nfet_01v8_lvt, pfet_01v8_lvt, nfet_03v3_nvt",
-        )
-    })
-}
-
-fn cell_name(entry: &Entry) -> Result<String> {
-    let name = entry.text("name")?;
-    let valid = !name.is_empty()
-        && name.chars().next().is_some_and(|c| c.is_ascii_alphabetic())
-        && name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_');
-    if !valid {
-        return Err(Error::parameter(entry.key("name"), name, "is not a cell name (letters, digits and _)"));
-    }
-    Ok(name.to_string())
-}
-
-fn entries<'a>(table: &'a Table, section: &str) -> Result<Vec<&'a Value>> {
-    match table.get(section) {
-        None => Ok(Vec::new()),
-        Some(Value::Array(items)) => Ok(items.iter().collect()),
-        Some(other) => Err(Error::parameter(section, other, "is not a list of [[tables]]")),
     }
 }
 
 impl Library {
     pub fn from_toml(text: &str) -> Result<Library> {
-        let table: Table = text
-            .parse()
-            .map_err(|e: toml::de::Error| Error::parameter("parameter file", "", e.message().to_string()))?;
-        for key in table.keys() {
-            if !["mosfet_array", "cross_coupled_pair"].contains(&key.as_str()) {
-                return Err(Error::parameter(key, &table[key], "is not a known primitive"));
-            }
-        }
+        let table: toml::Table = text.parse().map_err(|error: toml::de::Error| Error::Invalid {
+            name: String::from("file"),
+            reason: error.message().to_string(),
+        })?;
+        let file: ParameterFile =
+            serde_path_to_error::deserialize(toml::Value::Table(table)).map_err(refusal)?;
         let mut cells = Vec::new();
 
-        for (i, value) in entries(&table, "mosfet_array")?.into_iter().enumerate() {
-            let entry = Entry::new(
-                format!("mosfet_array[{i}]"),
-                value,
-                &["name", "kind", "width_um", "length_um", "fingers"],
-            )?;
-            let name = cell_name(&entry)?;
-            let array = mosfet_array(&entry, device_kind(&entry)?)?;
-            cells.push(ringed_array(&name, &array)?);
+        for (i, entry) in file.mosfet_array.into_iter().enumerate() {
+            let array = entry.sizes().array(entry.kind.0, &format!("mosfet_array[{i}]"))?;
+            cells.push(ringed_array(&entry.name.0, &array)?);
         }
 
-        for (i, value) in entries(&table, "cross_coupled_pair")?.into_iter().enumerate() {
-            let entry = Entry::new(format!("cross_coupled_pair[{i}]"), value, &["name", "nfet", "pfet", "tail"])?;
-            let name = cell_name(&entry)?;
-            let sizes = ["width_um", "length_um", "fingers"];
-            let nfet = mosfet_array(&entry.entry("nfet", &sizes)?, DeviceKind::NfetLvt)?;
-            let pfet = mosfet_array(&entry.entry("pfet", &sizes)?, DeviceKind::PfetLvt)?;
-            let tail = match entry.text("tail")? {
-                "nfet" => TailSide::Nfet,
-                "pfet" => TailSide::Pfet,
-                other => return Err(Error::parameter(entry.key("tail"), other, "is not nfet or pfet")),
-            };
-            cells.push(CrossCoupledPair { nfet, pfet, tail }.build(&name)?);
+        for (i, entry) in file.cross_coupled_pair.into_iter().enumerate() {
+            let entry_path = format!("cross_coupled_pair[{i}]");
+            let nfet = entry.nfet.array(DeviceKind::NfetLvt, &format!("{entry_path}.nfet"))?;
+            let pfet = entry.pfet.array(DeviceKind::PfetLvt, &format!("{entry_path}.pfet"))?;
+            let tail = entry.tail.0;
+            cells.push(CrossCoupledPair { nfet, pfet, tail }.build(&entry.name.0)?);
         }
 
         let mut names = BTreeSet::new();
