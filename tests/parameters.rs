@@ -16,6 +16,14 @@ length_um = 0.15
 fingers = 2
 "#;
 
+const LATCH: &str = r#"
+[[cross_coupled_pair]]
+name = "latch_core"
+nfet = { width_um = 0.42, length_um = 0.15, fingers = 1 }
+pfet = { width_um = 0.42, length_um = 0.35, fingers = 1 }
+tail = "nfet"
+"#;
+
 #[test]
 fn missing_parameter_is_named() {
     let text = NFET.replace("fingers = 2\n", "");
@@ -51,15 +59,36 @@ fn size_outside_the_kit_is_named_with_its_parameter() {
 
 #[test]
 fn cross_coupled_pair_refuses_a_short_pfet() {
-    let text = r#"
-[[cross_coupled_pair]]
-name = "latch_core"
-nfet = { width_um = 0.42, length_um = 0.15, fingers = 1 }
-pfet = { width_um = 0.42, length_um = 0.3, fingers = 1 }
-tail = "nfet"
-"#;
-    let message = refusal(text);
+    let message = refusal(&LATCH.replace("length_um = 0.35", "length_um = 0.3"));
     assert!(message.contains("cross_coupled_pair[0].pfet.length_um = 300 nm"), "{message}");
+}
+
+#[test]
+fn unknown_key_in_a_side_of_the_pair_is_named() {
+    let message = refusal(&LATCH.replacen("fingers = 1 }", "fingers = 1, finger = 2 }", 1));
+    assert!(message.contains("cross_coupled_pair[0].nfet.finger"), "{message}");
+}
+
+#[test]
+fn tail_must_name_a_side() {
+    let message = refusal(&LATCH.replace("tail = \"nfet\"", "tail = \"ptail\""));
+    assert!(message.contains("cross_coupled_pair[0].tail"), "{message}");
+    assert!(message.contains("ptail"), "{message}");
+    let message = refusal(&LATCH.replace("tail = \"nfet\"\n", ""));
+    assert!(message.contains("cross_coupled_pair[0].tail"), "{message}");
+    assert!(message.contains("required"), "{message}");
+}
+
+#[test]
+fn whole_micrometres_are_read_as_lengths() {
+    let text = NFET.replace("width_um = 1.0", "width_um = 1").replace("length_um = 0.15", "length_um = 1");
+    let library = Library::from_toml(&text).unwrap();
+    let sizes: Vec<(i64, i64)> = library.cells[0]
+        .hierarchy()
+        .iter()
+        .flat_map(|cell| cell.devices.iter().map(|d| (d.mosfet.width(), d.mosfet.length())))
+        .collect();
+    assert_eq!(sizes, [(1000, 1000), (1000, 1000)]);
 }
 
 #[test]
