@@ -48,6 +48,29 @@ The pfet sources meet on ptail, where the latch tail connects.
 | vdd | n-well ring |
 | vss | p+ ring and nfet sources |
 
+## Parameters
+
+Each cell is one table in `params/library.toml`, listed under the name of its
+primitive, `[[mosfet_array]]` or `[[cross_coupled_pair]]`. A pair gives the
+sizes of each side in an inline table, `nfet = { ... }` and `pfet = { ... }`,
+and its side fixes the device kind. Lengths are written in micrometres, as
+decimals or whole numbers, and must fall on the manufacturing grid.
+
+| key | where | value |
+|---|---|---|
+| name | every cell | letters, digits and _, starting with a letter |
+| kind | mosfet_array | nfet_01v8_lvt, pfet_01v8_lvt or nfet_03v3_nvt |
+| width_um | mosfet_array, each side of a pair | width of one finger |
+| length_um | mosfet_array, each side of a pair | gate length |
+| fingers | mosfet_array, each side of a pair | a whole number of at least 1 |
+| tail | cross_coupled_pair | nfet or pfet, the side whose sources meet on the tail node |
+
+Every key is required. `column build` refuses an unknown key, a missing one, a
+value of the wrong kind and a size outside the kit's model bins, and names the
+key by its path in the file, such as `mosfet_array[0].fingers` or
+`cross_coupled_pair[0].pfet.length_um`. It writes no view while any cell is
+refused.
+
 ## Sign-off figures
 
 The figures come from `signoff run signoff/comparator.toml -v` on the library
