@@ -21,8 +21,9 @@ make test    # cargo test, then signoff run signoff/comparator.toml
 
 The tools the project needs are on the design machine: `signoff` (the
 project's sign-off, which runs the kit's DRC in KLayout and Magic, extraction in
-Magic, LVS in netgen and the benches in ngspice), the SKY130 kit under
-`$PDK_ROOT`, and a Rust toolchain. Only a last line of `SIGNOFF PASS` from
+Magic, LVS in netgen and the benches in ngspice), ngspice, the SKY130 kit under
+`$PDK_ROOT`, and a Rust toolchain. `cargo test` calls `signoff extract` and
+ngspice itself, to compare the wiring of the latch core's two halves. Only a last line of `SIGNOFF PASS` from
 `signoff run` means signed off. `SIGNOFF OPEN` means that everything which
 failed is on the pending list, `signoff/pending`, which CI prints.
 
@@ -35,7 +36,7 @@ Their ports, sizes and sign-off figures are in `doc/library.md`.
 |---|---|---|
 | MOSFET array | fingers on a shared diffusion with contacts, li1 and met1 straps, implants, the lvt marker and the n-well of a pfet | one device line per finger |
 | guard ring | a closed p+ ring on the substrate or n+ ring in an n-well, contacted on every side | the tie to vss or vdd |
-| cross-coupled pair | the latch core, two inverters wired head to tail, nfets in a p+ ring and pfets in an n-well ring | four devices |
+| cross-coupled pair | the latch core, two inverters wired head to tail, nfets in a p+ ring and pfets in an n-well ring, mirror-symmetric about its vertical axis, with the tail on the nfet or the pfet sources | four devices |
 
 ## Repository
 
