@@ -155,6 +155,23 @@ impl Transform {
         let b = self.apply(Point::new(r.x1, r.y1));
         Rect::new(a.x, a.y, b.x, b.y)
     }
+
+    /// This transform applied after `inner`, as one transform.
+    pub fn compose(&self, inner: &Transform) -> Transform {
+        use Orientation::*;
+        // Both mirrors and the half turn are their own inverses and commute.
+        let orientation = match (self.orientation, inner.orientation) {
+            (R0, o) | (o, R0) => o,
+            (MirrorX, MirrorX) | (MirrorY, MirrorY) | (R180, R180) => R0,
+            (MirrorX, MirrorY) | (MirrorY, MirrorX) => R180,
+            (MirrorX, R180) | (R180, MirrorX) => MirrorY,
+            (MirrorY, R180) | (R180, MirrorY) => MirrorX,
+        };
+        Transform {
+            offset: self.apply(inner.offset),
+            orientation,
+        }
+    }
 }
 
 #[cfg(test)]
@@ -175,5 +192,28 @@ mod tests {
         let t = Transform::new(100, 50, Orientation::MirrorX);
         let r = t.apply_rect(&Rect::new(0, 10, 40, 30));
         assert_eq!(r, Rect::new(100, 20, 140, 40));
+    }
+
+    #[test]
+    fn composed_mirror_and_offset_match_a_hand_result() {
+        // A cell mirrored about x at (30, 70) inside a parent mirrored about y at (1000, -500).
+        let outer = Transform::new(1000, -500, Orientation::MirrorY);
+        let inner = Transform::new(30, 70, Orientation::MirrorX);
+        let composed = outer.compose(&inner);
+        assert_eq!(composed, Transform::new(970, -430, Orientation::R180));
+        assert_eq!(composed.apply_rect(&Rect::new(0, 10, 40, 30)), Rect::new(930, -460, 970, -440));
+    }
+
+    #[test]
+    fn every_composition_equals_applying_both() {
+        use Orientation::*;
+        let p = Point::new(5, 11);
+        for a in [R0, MirrorX, MirrorY, R180] {
+            for b in [R0, MirrorX, MirrorY, R180] {
+                let outer = Transform::new(-200, 35, a);
+                let inner = Transform::new(60, -15, b);
+                assert_eq!(outer.compose(&inner).apply(p), outer.apply(inner.apply(p)), "{a:?} after {b:?}");
+            }
+        }
     }
 }
