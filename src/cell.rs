@@ -11,6 +11,16 @@ pub struct Shape {
     pub rect: Rect,
 }
 
+/// A drawn shape in a top cell's coordinates, with the cell that draws it
+/// and the instance path from the top cell down to that cell.
+#[derive(Debug, Clone, PartialEq)]
+pub struct FlatShape {
+    pub cell: String,
+    pub path: String,
+    pub layer: Layer,
+    pub rect: Rect,
+}
+
 /// A port's shape: drawn on the layer's pin purpose and labelled with the net.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Pin {
@@ -156,6 +166,28 @@ impl Cell {
         boxes.fold(first, |acc, r| acc.union(&r))
     }
 
+    /// Every drawn shape of this cell and the cells below it, in this cell's
+    /// coordinates. Pin shapes are left out because they sit on pin purposes.
+    pub fn flatten(&self) -> Vec<FlatShape> {
+        fn walk(cell: &Cell, path: &str, transform: &Transform, flat: &mut Vec<FlatShape>) {
+            for shape in &cell.shapes {
+                flat.push(FlatShape {
+                    cell: cell.name.clone(),
+                    path: path.to_string(),
+                    layer: shape.layer,
+                    rect: transform.apply_rect(&shape.rect),
+                });
+            }
+            for instance in &cell.instances {
+                let path = format!("{path}/{}", instance.name);
+                walk(&instance.cell, &path, &transform.compose(&instance.transform), flat);
+            }
+        }
+        let mut flat = Vec::new();
+        walk(self, &self.name, &Transform::default(), &mut flat);
+        flat
+    }
+
     /// This cell and every cell below it, each once, subcells first.
     pub fn hierarchy(self: &Rc<Cell>) -> Vec<Rc<Cell>> {
         let mut seen = BTreeSet::new();
@@ -218,5 +250,30 @@ impl Cell {
             }
         }
         Ok(())
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::geom::Orientation;
+    use crate::tech::{DIFF, POLY};
+
+    #[test]
+    fn flattened_shapes_carry_both_placements() {
+        let mut leaf = Cell::new("leaf", &[]);
+        leaf.rect(DIFF, Rect::new(0, 10, 40, 30));
+        let mut middle = Cell::new("middle", &[]);
+        middle.rect(POLY, Rect::new(0, 0, 5, 5));
+        middle.place("a", Rc::new(leaf), Transform::new(30, 70, Orientation::MirrorX), &[]).unwrap();
+        let mut top = Cell::new("top", &[]);
+        top.place("b", Rc::new(middle), Transform::new(1000, -500, Orientation::MirrorY), &[]).unwrap();
+
+        let flat = top.flatten();
+        assert_eq!(flat.len(), 2);
+        assert_eq!((flat[0].cell.as_str(), flat[0].path.as_str()), ("middle", "top/b"));
+        assert_eq!(flat[0].rect, Rect::new(995, -500, 1000, -495));
+        assert_eq!((flat[1].cell.as_str(), flat[1].path.as_str()), ("leaf", "top/b/a"));
+        assert_eq!(flat[1].rect, Rect::new(930, -460, 970, -440));
     }
 }
