@@ -1,4 +1,5 @@
 pub mod cell;
+pub mod check;
 pub mod error;
 pub mod geom;
 pub mod library;
