@@ -1,5 +1,6 @@
 mod implant;
 mod region;
+mod ring;
 
 use std::fmt;
 
@@ -8,6 +9,7 @@ use crate::geom::{Rect, GRID};
 use crate::tech::Layer;
 
 pub use implant::implants;
+pub use ring::rings;
 
 /// A fault one of our checks found in a flat shape list.
 #[derive(Debug, Clone, PartialEq)]
