@@ -14,7 +14,7 @@ pub use ring::rings;
 /// A fault one of our checks found in a flat shape list.
 #[derive(Debug, Clone, PartialEq)]
 pub struct Violation {
-    /// The kit's rule as its DRC deck spells it (`psd.5a`), or one of ours
+    /// The kit's rule as its periphery rule table names it (`psd.5a`), or one of ours
     /// (`ring.closed`, `ring.contacted`, `ring.count`, `input`).
     pub rule: &'static str,
     pub layer: &'static str,
