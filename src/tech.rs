@@ -125,7 +125,8 @@ pub mod rule {
     /// m2.5: met2 enclosure of via on two adjacent sides.
     pub const M2_5_ENCLOSURE_VIA: i64 = 85;
 
-    /// nsd.5a and psd.5a: implant enclosure of diffusion and tap.
+    /// nsd.5a and psd.5a: implant enclosure of diffusion. nsd.5b and psd.5b ask
+    /// the same of a tap.
     pub const SDM_5A_ENCLOSURE: i64 = 125;
 
     /// lvtn.2: lvtn spacing (nsd.1 and psd.1 ask the same of the implants).

@@ -1,7 +1,7 @@
 use std::rc::Rc;
 
 use crate::cell::Cell;
-use crate::error::{Error, Result};
+use crate::error::Result;
 use crate::geom::{Orientation, Point, Rect, Transform, GRID};
 use crate::prim::guard_ring::{GuardRing, TapKind, RING_CLEARANCE, RING_TAP_WIDTH};
 use crate::prim::mosfet_array::MosfetArray;
@@ -68,16 +68,9 @@ impl CrossCoupledPair {
             TailSide::Pfet => ("vss", "tail"),
         };
 
-        // drain risers land on both drain pads
+        // drain risers land where the two drain pads overlap
         let low = n_pads.drain.x0.max(p_pads.drain.x0);
         let high = n_pads.drain.x1.min(p_pads.drain.x1);
-        if high - low < RISER_WIDTH {
-            return Err(Error::parameter(
-                "pfet",
-                self.pfet.name(),
-                format!("leaves {} nm of drain pad over the nfet's for the drain riser", high - low),
-            ));
-        }
         let drain_x = (low + high) / 2 / GRID * GRID;
         let gate_x = n_pads.gate.centre().x;
 
@@ -175,5 +168,136 @@ impl CrossCoupledPair {
         cell.pin("vdd", MET1, n_ring.top_metal());
         cell.pin("vss", MET1, p_ring.bottom_metal());
         Ok(Rc::new(cell))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use std::collections::BTreeMap;
+
+    use super::*;
+    use crate::cell::FlatShape;
+    use crate::tech::{DeviceKind, Layer, Mosfet};
+
+    type Key = (&'static str, [i64; 4]);
+    type Shapes = BTreeMap<Key, usize>;
+
+    fn latch(tail: TailSide) -> Rc<Cell> {
+        let nfet = MosfetArray::new(Mosfet::new(DeviceKind::NfetLvt, 420, 150).unwrap(), 1).unwrap();
+        let pfet = MosfetArray::new(Mosfet::new(DeviceKind::PfetLvt, 420, 350).unwrap(), 1).unwrap();
+        CrossCoupledPair { nfet, pfet, tail }.build("latch").unwrap()
+    }
+
+    fn key(layer: Layer, r: &Rect) -> Key {
+        (layer.name, [r.x0, r.y0, r.x1, r.y1])
+    }
+
+    fn mirrored((layer, [x0, y0, x1, y1]): Key) -> Key {
+        (layer, [-x1, y0, -x0, y1])
+    }
+
+    fn count(keys: impl Iterator<Item = Key>) -> Shapes {
+        let mut counted = Shapes::new();
+        for key in keys {
+            *counted.entry(key).or_insert(0) += 1;
+        }
+        counted
+    }
+
+    /// What `a` holds beyond `b`, shape by shape.
+    fn beyond(a: &Shapes, b: &Shapes) -> Vec<Key> {
+        let mut extra = Vec::new();
+        for (key, n) in a {
+            for _ in *b.get(key).unwrap_or(&0)..*n {
+                extra.push(*key);
+            }
+        }
+        extra
+    }
+
+    fn joined(a: &FlatShape, b: &FlatShape) -> bool {
+        let (r, s) = (&a.rect, &b.rect);
+        let x = r.x1.min(s.x1) - r.x0.max(s.x0);
+        let y = r.y1.min(s.y1) - r.y0.max(s.y0);
+        if a.layer == b.layer {
+            x >= 0 && y >= 0 && (x > 0 || y > 0)
+        } else {
+            (a.layer == VIA || b.layer == VIA) && x > 0 && y > 0
+        }
+    }
+
+    /// The met1, met2 and via shapes that reach a met1 pin.
+    fn net(cell: &Cell, pin: &str) -> Shapes {
+        let shapes: Vec<FlatShape> =
+            cell.flatten().into_iter().filter(|s| [MET1, MET2, VIA].contains(&s.layer)).collect();
+        let start = cell.pins.iter().find(|p| p.net == pin).unwrap().rect;
+        let mut reached = vec![false; shapes.len()];
+        let mut queue: Vec<usize> = (0..shapes.len()).filter(|i| shapes[*i].rect == start).collect();
+        while let Some(i) = queue.pop() {
+            if std::mem::replace(&mut reached[i], true) {
+                continue;
+            }
+            queue.extend((0..shapes.len()).filter(|j| !reached[*j] && joined(&shapes[i], &shapes[*j])));
+        }
+        count((0..shapes.len()).filter(|i| reached[*i]).map(|i| key(shapes[i].layer, &shapes[i].rect)))
+    }
+
+    fn in_crossing((_, [x0, _, x1, _]): &Key) -> bool {
+        -CROSSING_HALF_WIDTH <= *x0 && *x1 <= CROSSING_HALF_WIDTH
+    }
+
+    fn rects(keys: &[Key], layer: Layer) -> Vec<[i64; 4]> {
+        let mut found: Vec<[i64; 4]> = keys.iter().filter(|k| k.0 == layer.name).map(|k| k.1).collect();
+        found.sort();
+        found
+    }
+
+    #[test]
+    fn q_and_qb_are_mirror_images_but_for_the_crossing() {
+        for tail in [TailSide::Nfet, TailSide::Pfet] {
+            let cell = latch(tail);
+            let q = net(&cell, "q");
+            let qb = net(&cell, "qb");
+            assert!(q.len() > 20 && beyond(&q, &qb).len() == q.values().sum::<usize>(), "{tail:?}: q and qb touch");
+
+            // outside the crossing each shape of q has its image in qb
+            let image = count(q.keys().flat_map(|k| std::iter::repeat(mirrored(*k)).take(q[k])));
+            let q_only = beyond(&image, &qb);
+            let qb_only = beyond(&qb, &image);
+            assert!(q_only.iter().chain(&qb_only).all(in_crossing), "{tail:?}: {q_only:?} {qb_only:?}");
+
+            // inside it q's met2 lies where qb's met1 lies, and q alone has the two vias
+            assert_eq!(rects(&q_only, MET2), rects(&qb_only, MET1), "{tail:?}");
+            assert_eq!(rects(&q_only, MET2).len(), 3, "{tail:?}");
+            assert_eq!(rects(&q_only, VIA).len(), 2, "{tail:?}");
+            assert_eq!(q_only.len() + qb_only.len(), 8, "{tail:?}: {q_only:?} {qb_only:?}");
+        }
+    }
+
+    #[test]
+    fn whole_cell_is_mirror_symmetric_but_for_the_crossing() {
+        for tail in [TailSide::Nfet, TailSide::Pfet] {
+            let shapes = latch(tail).flatten();
+            let all = count(shapes.iter().map(|s| key(s.layer, &s.rect)));
+            let image = count(shapes.iter().map(|s| mirrored(key(s.layer, &s.rect))));
+            let unmatched: Vec<Key> = beyond(&all, &image).into_iter().chain(beyond(&image, &all)).collect();
+            assert!(unmatched.iter().all(in_crossing), "{tail:?}: {unmatched:?}");
+            assert!(unmatched.iter().all(|k| [MET1.name, MET2.name, VIA.name].contains(&k.0)), "{tail:?}");
+            assert_eq!(rects(&unmatched, VIA).len(), 4, "{tail:?}: two vias and their missing images");
+        }
+    }
+
+    #[test]
+    fn tail_side_sets_which_sources_meet() {
+        for (tail, n_source, p_source) in [(TailSide::Nfet, "tail", "vdd"), (TailSide::Pfet, "vss", "tail")] {
+            let cell = latch(tail);
+            let sources: Vec<(&str, &str)> = cell
+                .instances
+                .iter()
+                .filter(|i| ["n1", "n2", "p1", "p2"].contains(&i.name.as_str()))
+                .map(|i| (&i.name[..1], i.connections[2].as_str()))
+                .collect();
+            assert_eq!(sources, [("n", n_source), ("n", n_source), ("p", p_source), ("p", p_source)], "{tail:?}");
+        }
     }
 }

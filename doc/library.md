@@ -98,4 +98,44 @@ height are the bounding box of the GDS top cell, n-well included.
 | nfet_array_input | nfet_01v8_lvt | 4 | 3.0 | 1.0 | 6.90 × 5.60 | 38.61 | 5.58 |
 | pfet_array | pfet_01v8_lvt | 2 | 2.0 | 0.35 | 3.15 × 4.71 | 14.82 | 4.85 |
 | pfet_array_long | pfet_01v8_lvt | 1 | 2.0 | 1.0 | 3.17 × 4.71 | 14.91 | 4.70 |
-| latch_core | both | 1 each | 0.42 | 0.15 and 0.35 | 4.18 × 6.72 | 28.07 | 7.60 |
+| latch_core | both | 1 each | 0.42 | 0.15 and 0.35 | 4.47 × 7.00 | 31.27 | 8.21 |
+| latch_core_pfet_tail | both | 1 each | 0.42 | 0.15 and 0.35 | 4.47 × 7.00 | 31.27 | 8.30 |
+
+Drawing the latch core symmetric made it 0.29 µm wider than the first
+version, because the inner risers keep clear of the crossing, and 0.28 µm
+taller, for the crossing's bridge between the two tracks.
+
+## Wiring of the latch halves
+
+The test `latch_core_halves_carry_equal_wiring` in tests/extraction.rs has
+`signoff extract` extract both latch cores and sums the wiring capacitance of
+q and of qb to every net but each other. Their mutual capacitance is common to
+both, so leaving it out shows the difference undiluted. The test fails when
+one exceeds the other by more than 5 %. The figures below are what it printed
+on the library as committed with this note.
+
+| cell | q (fF) | qb (fF) | qb against q | mutual (fF) |
+|---|---|---|---|---|
+| latch_core | 1.894 | 1.872 | −1.2 % | 1.501 |
+| latch_core_pfet_tail | 1.894 | 1.871 | −1.2 % | 1.501 |
+
+The first, asymmetric latch core gave q 1.506 fF and qb 2.023 fF in the same
+reading, 34 % apart. The test `wiring_totals_agree_with_an_ac_simulation`
+checks the reading itself. It strips the devices from each extracted netlist,
+drives one net with an AC source in ngspice while every other port sits at
+ground, and requires the capacitance from the source current to agree with the
+summed capacitors within 1 % for q, qb and tail.
+
+## Checks of our own
+
+The kit's KLayout deck has no rule for implant or lvtn enclosure, and Magic
+rebuilds implants from its device types, so signoff passes a layout whose
+implant was cut or deleted. The module `check` judges the generator's shapes
+of every library cell, flattened into the top cell's coordinates, and
+tests/checks.rs runs it on every cell and on copies with one fault each.
+
+| check | what must hold | faults that fail it in the tests |
+|---|---|---|
+| implants | nsdm or psdm encloses each diffusion by nsd.5a or psd.5a and each tap by nsd.5b or psd.5b (0.125 µm), with the type set by the n-well. No diffusion or tap carries the opposite implant. lvtn encloses each gate by lvtn.4b (0.18 µm). | an implant or lvtn cut by 5 nm, a ring side without its implant, an empty or garbled shape list |
+| rings | each piece of tap closes around a hole, li1 and met1 over it close around the same hole, and every side carries a licon1 and an mcon. The cell holds the number of rings its subcells draw. | one side's tap, li1 or met1 removed, one side's contacts removed, no tap at all |
+
