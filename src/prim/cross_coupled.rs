@@ -45,10 +45,8 @@ const LEG_X: i64 = (TRACK_END + LEG_WIDTH / 2 + M1_2_SPACE + 2 * GRID - 1) / (2 
 const CROSSING_HALF_WIDTH: i64 = LEG_X + LEG_WIDTH / 2;
 const BRIDGE_HEIGHT: i64 = if M1_1_WIDTH > M2_1_WIDTH { M1_1_WIDTH } else { M2_1_WIDTH };
 
-fn via_at(cell: &mut Cell, x: i64, y: i64) -> Rect {
-    let via = Rect::centred(Point::new(x, y), VIA_1A_SIZE, VIA_1A_SIZE);
-    cell.rect(VIA, via);
-    via
+fn via_at(cell: &mut Cell, x: i64, y: i64) {
+    cell.rect(VIA, Rect::centred(Point::new(x, y), VIA_1A_SIZE, VIA_1A_SIZE));
 }
 
 fn riser(x: i64, y0: i64, y1: i64) -> Rect {
