@@ -108,11 +108,6 @@ impl Wiring {
         Ok(self.between.get(&ordered(a, b)).copied().unwrap_or(0.0))
     }
 
-    /// Every wiring capacitor of the netlist, in farads.
-    pub fn sum(&self) -> f64 {
-        self.between.values().sum()
-    }
-
     /// Each net of a pair to everything but the other. The capacitance between
     /// the two is common to both, so leaving it out shows their difference undiluted.
     pub fn pair(&self, a: &str, b: &str) -> Result<(f64, f64)> {
@@ -179,7 +174,6 @@ Cw4 q vdd 2f
         assert!(close(w.total("qb").unwrap(), 2.5e-15));
         assert!(close(w.between("qb", "vss").unwrap(), 1.0e-15));
         assert!(close(w.between("vdd", "qb").unwrap(), 0.0));
-        assert!(close(w.sum(), 5.5e-15));
         let (q, qb) = w.pair("q", "qb").unwrap();
         assert!(close(q, 3.0e-15) && close(qb, 1.0e-15));
     }

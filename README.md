@@ -42,7 +42,7 @@ Their ports, sizes and sign-off figures are in `doc/library.md`.
 
 | folder | contents |
 |---|---|
-| `src/` | the library (`tech`, `geom`, `cell`, `prim`, `write`) and the `column` binary |
+| `src/` | the library (`tech`, `geom`, `cell`, `prim`, `write`, `library`, the layout checks in `check` and the extraction reader `parasitics`) and the `column` binary |
 | `params/` | the parameters of the library cells |
 | `signoff/` | `comparator.toml`, the specification copied from the lock, and `pending` |
 | `tests/` | Rust tests, with our own inputs in `tests/cases/` |
