@@ -47,4 +47,4 @@ Their ports, sizes and sign-off figures are in `doc/library.md`.
 | `signoff/` | `comparator.toml`, the specification copied from the lock, and `pending` |
 | `tests/` | Rust tests, with our own inputs in `tests/cases/` |
 | `doc/` | design notes and the review table |
-| `scripts/` | ngspice decks for design studies outside the sign-off |
+| `scripts/` | the sizing coefficient table with the decks that generate it (`scripts/coefficients`), and ngspice decks for design studies outside the sign-off |
