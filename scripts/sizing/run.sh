@@ -36,6 +36,7 @@ figures_of() {
         energy) echo "energy_fj vdd_fj clk_fj" ;;
         static) echo "static_na" ;;
         offset) echo "offset_mv" ;;
+        noise) echo "mid_ns enable_ns a_mid_v b_mid_v common_mid_v tailcap_mid_v a_peak_v gm_id_input node_c_ff swing_v id_finger gm_finger sid_finger gamma_input noise_uv" ;;
         *) echo "" ;;
     esac
 }
