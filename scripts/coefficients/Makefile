@@ -16,11 +16,13 @@ temperature_ss_hot = 125
 temperature_ff_cold = -40
 temperature_ff_hot = 125
 
-# Input finger lengths of the stage, one run each
-LENGTHS = 0.15 0.25 0.5
+# Input devices of the stage as finger count x length, one run each
+INPUTS = 8x0.5 4x0.5 8x0.25
+fingers = $(word 1,$(subst x, ,$(1)))
+length = $(word 2,$(subst x, ,$(1)))
 
 # Runs in table order
-JOBS = $(foreach corner,$(CORNERS),$(corner)-device $(corner)-mismatch $(foreach length,$(LENGTHS),$(corner)-stage-$(length)))
+JOBS = $(foreach corner,$(CORNERS),$(corner)-device $(corner)-mismatch $(foreach input,$(INPUTS),$(corner)-stage-$(input)))
 ROWS = $(JOBS:%=$(BUILD)/%/rows.txt)
 
 .PHONY: all clean
@@ -29,7 +31,7 @@ ROWS = $(JOBS:%=$(BUILD)/%/rows.txt)
 all: coefficients.txt
 
 # One run folder per job
-# The deck is copied with its .lib section, corner, temperature and stage length rewritten.
+# The deck is copied with its .lib section, corner, temperature and stage input rewritten.
 # A run that prints no rows fails, so a deck error cannot leave a corner out of the table.
 define run
 $(BUILD)/$(1)-$(2)/rows.txt: $(3) .spiceinit
@@ -37,7 +39,8 @@ $(BUILD)/$(1)-$(2)/rows.txt: $(3) .spiceinit
 	sed -e 's|sky130.lib.spice tt|sky130.lib.spice $(section_$(1))|' \
 	    -e 's|^set corner = tt$$$$|set corner = $(1)|' \
 	    -e 's|^set temperature = 27$$$$|set temperature = $(temperature_$(1))|' \
-	    -e 's|^set length = 0.15$$$$|set length = $(4)|' $(3) > $$(@D)/deck.sp
+	    -e 's|^set fingers = 8$$$$|set fingers = $(4)|' \
+	    -e 's|^set length = 0.5$$$$|set length = $(5)|' $(3) > $$(@D)/deck.sp
 	cp .spiceinit $$(@D)/.spiceinit
 	cd $$(@D) && $(NGSPICE) -b deck.sp > log.txt 2> errors.txt
 	sed -n 's/^row //p' $$(@D)/log.txt > $$@
@@ -46,7 +49,7 @@ endef
 
 $(foreach corner,$(CORNERS),$(eval $(call run,$(corner),device,device.sp,)))
 $(foreach corner,$(CORNERS),$(eval $(call run,$(corner),mismatch,mismatch.sp,)))
-$(foreach corner,$(CORNERS),$(foreach length,$(LENGTHS),$(eval $(call run,$(corner),stage-$(length),stage.sp,$(length)))))
+$(foreach corner,$(CORNERS),$(foreach input,$(INPUTS),$(eval $(call run,$(corner),stage-$(input),stage.sp,$(call fingers,$(input)),$(call length,$(input))))))
 
 # Table
 # Values are rewritten with six significant digits, and a row that is not five fields with a number last stops the build.

@@ -1,7 +1,7 @@
 Input stage of the comparator over a transient integration, for the current-weighted gm/ID and the mean tail current
 
 * Corner
-* The Makefile rewrites the section here and the corner, temperature and input length in the control block.
+* The Makefile rewrites the section here and the corner, temperature, input finger count and input length in the control block.
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 
 * Supply, inputs and clock
@@ -10,158 +10,87 @@ Input stage of the comparator over a transient integration, for the current-weig
 .csparam vdd=1.2 dvin=1m period=4n edge=50p
 
 * Swept by alterparam
-* Input finger length in um and tail capacitor gate area in um^2
-.param length=0.15 ctail=64
+* Input finger width, count and length, tail switch length in um, and tail capacitor gate area in um^2
+.param width=3 fingers=8 length=0.5 switch_length=0.25 ctail=96
 
 * Diffusion per finger, in um
 * Fingers of an array share a 0.28 um region with a neighbour, and a single device has the 0.285 um end extension.
 .param shared=0.14 single=0.285
 
-* Input arrays
-.subckt input_3 d g s b w=2 l=0.15
-Xf1 d g s b sky130_fd_pr__nfet_01v8_lvt w={w} l={l}
-+ ad={w*shared} as={w*shared} pd={w+2*shared} ps={w+2*shared}
-Xf2 d g s b sky130_fd_pr__nfet_01v8_lvt w={w} l={l}
-+ ad={w*shared} as={w*shared} pd={w+2*shared} ps={w+2*shared}
-Xf3 d g s b sky130_fd_pr__nfet_01v8_lvt w={w} l={l}
-+ ad={w*shared} as={w*shared} pd={w+2*shared} ps={w+2*shared}
-.ends
-
-.subckt input_4 d g s b w=2 l=0.15
-Xf1 d g s b sky130_fd_pr__nfet_01v8_lvt w={w} l={l}
-+ ad={w*shared} as={w*shared} pd={w+2*shared} ps={w+2*shared}
-Xf2 d g s b sky130_fd_pr__nfet_01v8_lvt w={w} l={l}
-+ ad={w*shared} as={w*shared} pd={w+2*shared} ps={w+2*shared}
-Xf3 d g s b sky130_fd_pr__nfet_01v8_lvt w={w} l={l}
-+ ad={w*shared} as={w*shared} pd={w+2*shared} ps={w+2*shared}
-Xf4 d g s b sky130_fd_pr__nfet_01v8_lvt w={w} l={l}
-+ ad={w*shared} as={w*shared} pd={w+2*shared} ps={w+2*shared}
-.ends
-
-.subckt input_6 d g s b w=2 l=0.15
-Xf1 d g s b sky130_fd_pr__nfet_01v8_lvt w={w} l={l}
-+ ad={w*shared} as={w*shared} pd={w+2*shared} ps={w+2*shared}
-Xf2 d g s b sky130_fd_pr__nfet_01v8_lvt w={w} l={l}
-+ ad={w*shared} as={w*shared} pd={w+2*shared} ps={w+2*shared}
-Xf3 d g s b sky130_fd_pr__nfet_01v8_lvt w={w} l={l}
-+ ad={w*shared} as={w*shared} pd={w+2*shared} ps={w+2*shared}
-Xf4 d g s b sky130_fd_pr__nfet_01v8_lvt w={w} l={l}
-+ ad={w*shared} as={w*shared} pd={w+2*shared} ps={w+2*shared}
-Xf5 d g s b sky130_fd_pr__nfet_01v8_lvt w={w} l={l}
-+ ad={w*shared} as={w*shared} pd={w+2*shared} ps={w+2*shared}
-Xf6 d g s b sky130_fd_pr__nfet_01v8_lvt w={w} l={l}
-+ ad={w*shared} as={w*shared} pd={w+2*shared} ps={w+2*shared}
-.ends
-
 * Tail capacitor
-* Eight fingers 4 um wide, at most 4 um long, with the gate on the plate and the rest on vss.
-.subckt tail_capacitor plate vss
-Xc1 vss plate vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l={ctail/32}
-Xc2 vss plate vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l={ctail/32}
-Xc3 vss plate vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l={ctail/32}
-Xc4 vss plate vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l={ctail/32}
-Xc5 vss plate vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l={ctail/32}
-Xc6 vss plate vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l={ctail/32}
-Xc7 vss plate vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l={ctail/32}
-Xc8 vss plate vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l={ctail/32}
+* The gate sits on vdd and the channel on tailcap, so that the channel stays inverted while tailcap rises from 0 V.
+.subckt tail_capacitor tailcap vdd vss
+Xc tailcap vdd tailcap vss sky130_fd_pr__nfet_01v8_lvt w=4 l=4 m={ctail/16}
++ ad={4*shared} as={4*shared} pd={4+2*shared} ps={4+2*shared}
 .ends
 
 * Node capacitors on a and b
 * Gate area at 7.5 fF/um^2, the inverted gate of a 4 x 4 um nfet_01v8_lvt at 1 V and tt.
+* Lengths are drawn on the 5 nm grid, so 50 fF is 4 x 1.665 um and not 4 x 1.6667 um.
+.subckt node_capacitor_25 plate vss
+Xc vss plate vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.835
+.ends
+
 .subckt node_capacitor_50 plate vss
-Xc1 vss plate vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1.6667
+Xc vss plate vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1.665
 .ends
 
 .subckt node_capacitor_100 plate vss
-Xc1 vss plate vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=3.3333
+Xc vss plate vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1.665 m=2
 .ends
 
-* Tail switches, one finger per 2 um, with the tail current's ammeter
-.subckt tail_switch_2 common clk tailcap vss
+* Tail switch of 2 um fingers, with the tail current's ammeter
+.subckt tail_switch common clk tailcap vss count=4
 Vsense common drain 0
-Xf1 drain clk tailcap vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
-+ ad={2*single} as={2*single} pd={2*(2+single)} ps={2*(2+single)}
-.ends
-
-.subckt tail_switch_8 common clk tailcap vss
-Vsense common drain 0
-Xf1 drain clk tailcap vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
-+ ad={2*shared} as={2*shared} pd={2+2*shared} ps={2+2*shared}
-Xf2 drain clk tailcap vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
-+ ad={2*shared} as={2*shared} pd={2+2*shared} ps={2+2*shared}
-Xf3 drain clk tailcap vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
-+ ad={2*shared} as={2*shared} pd={2+2*shared} ps={2+2*shared}
-Xf4 drain clk tailcap vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15
+Xf drain clk tailcap vss sky130_fd_pr__nfet_01v8_lvt w=2 l={switch_length} m={count}
 + ad={2*shared} as={2*shared} pd={2+2*shared} ps={2+2*shared}
 .ends
 
-* Stages by input finger count
+* Stage
 * The ammeters on vdd and clk give the charge that each stage draws.
 * M5 and M8 take their sources from vdd_load, so that the second stage's current stays out of q_vdd.
-.subckt stage_3 a b common tailcap clk_in vdd vdd_load load clk clkb vss vinp vinn vrefp vrefn w=2
+* The tail-enable pull-ups take their sources from clk outside the ammeter, so that q_clk counts only the input stage.
+.subckt stage a b common tailcap clk_in vdd vdd_load load clk clkb vss vinp vinn vrefp vrefn
 Vsupply vdd supply 0
 Vclock clk clk_in 0
-XM1 a vinp common vss input_3 w={w} l={length}
-XM3 a vrefn common vss input_3 w={w} l={length}
-XM2 b vrefp common vss input_3 w={w} l={length}
-XM4 b vinn common vss input_3 w={w} l={length}
-XCtail tailcap vss tail_capacitor
-XMreset tailcap clkb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
-+ ad={1*single} as={1*single} pd={2*(1+single)} ps={2*(1+single)}
-XMA a clk_in supply supply sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-+ ad={2*single} as={2*single} pd={2*(2+single)} ps={2*(2+single)}
-XMB b clk_in supply supply sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-+ ad={2*single} as={2*single} pd={2*(2+single)} ps={2*(2+single)}
-XMeq a clk_in b supply sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-+ ad={1*single} as={1*single} pd={2*(1+single)} ps={2*(1+single)}
-XM5 load a vdd_load vdd_load sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-+ ad={2*single} as={2*single} pd={2*(2+single)} ps={2*(2+single)}
-XM8 load b vdd_load vdd_load sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-+ ad={2*single} as={2*single} pd={2*(2+single)} ps={2*(2+single)}
-.ends
 
-.subckt stage_4 a b common tailcap clk_in vdd vdd_load load clk clkb vss vinp vinn vrefp vrefn w=2
-Vsupply vdd supply 0
-Vclock clk clk_in 0
-XM1 a vinp common vss input_4 w={w} l={length}
-XM3 a vrefn common vss input_4 w={w} l={length}
-XM2 b vrefp common vss input_4 w={w} l={length}
-XM4 b vinn common vss input_4 w={w} l={length}
-XCtail tailcap vss tail_capacitor
-XMreset tailcap clkb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
-+ ad={1*single} as={1*single} pd={2*(1+single)} ps={2*(1+single)}
-XMA a clk_in supply supply sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-+ ad={2*single} as={2*single} pd={2*(2+single)} ps={2*(2+single)}
-XMB b clk_in supply supply sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-+ ad={2*single} as={2*single} pd={2*(2+single)} ps={2*(2+single)}
-XMeq a clk_in b supply sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-+ ad={1*single} as={1*single} pd={2*(1+single)} ps={2*(1+single)}
-XM5 load a vdd_load vdd_load sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-+ ad={2*single} as={2*single} pd={2*(2+single)} ps={2*(2+single)}
-XM8 load b vdd_load vdd_load sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-+ ad={2*single} as={2*single} pd={2*(2+single)} ps={2*(2+single)}
-.ends
+* Input devices
+* Each array is one instance with the multiplier m, and ngspice reports gm and id of the whole array.
+XM1 a vinp common vss sky130_fd_pr__nfet_01v8_lvt w={width} l={length} m={fingers}
++ ad={width*shared} as={width*shared} pd={width+2*shared} ps={width+2*shared}
+XM3 a vrefn common vss sky130_fd_pr__nfet_01v8_lvt w={width} l={length} m={fingers}
++ ad={width*shared} as={width*shared} pd={width+2*shared} ps={width+2*shared}
+XM2 b vrefp common vss sky130_fd_pr__nfet_01v8_lvt w={width} l={length} m={fingers}
++ ad={width*shared} as={width*shared} pd={width+2*shared} ps={width+2*shared}
+XM4 b vinn common vss sky130_fd_pr__nfet_01v8_lvt w={width} l={length} m={fingers}
++ ad={width*shared} as={width*shared} pd={width+2*shared} ps={width+2*shared}
 
-.subckt stage_6 a b common tailcap clk_in vdd vdd_load load clk clkb vss vinp vinn vrefp vrefn w=2
-Vsupply vdd supply 0
-Vclock clk clk_in 0
-XM1 a vinp common vss input_6 w={w} l={length}
-XM3 a vrefn common vss input_6 w={w} l={length}
-XM2 b vrefp common vss input_6 w={w} l={length}
-XM4 b vinn common vss input_6 w={w} l={length}
-XCtail tailcap vss tail_capacitor
-XMreset tailcap clkb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15
-+ ad={1*single} as={1*single} pd={2*(1+single)} ps={2*(1+single)}
-XMA a clk_in supply supply sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-+ ad={2*single} as={2*single} pd={2*(2+single)} ps={2*(2+single)}
-XMB b clk_in supply supply sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-+ ad={2*single} as={2*single} pd={2*(2+single)} ps={2*(2+single)}
-XMeq a clk_in b supply sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35
-+ ad={1*single} as={1*single} pd={2*(1+single)} ps={2*(1+single)}
-XM5 load a vdd_load vdd_load sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-+ ad={2*single} as={2*single} pd={2*(2+single)} ps={2*(2+single)}
-XM8 load b vdd_load vdd_load sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
-+ ad={2*single} as={2*single} pd={2*(2+single)} ps={2*(2+single)}
+* Tail capacitor and its reset
+XCtail tailcap supply vss tail_capacitor
+XMreset tailcap clkb vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 m=4
++ ad={1*shared} as={1*shared} pd={1+2*shared} ps={1+2*shared}
+
+* Precharge and equalizer
+XMA a clk_in supply supply sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=2
++ ad={1*shared} as={1*shared} pd={1+2*shared} ps={1+2*shared}
+XMB b clk_in supply supply sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=2
++ ad={1*shared} as={1*shared} pd={1+2*shared} ps={1+2*shared}
+XMeq a clk_in b supply sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
++ ad={0.84*single} as={0.84*single} pd={2*(0.84+single)} ps={2*(0.84+single)}
+
+* Second-stage gates
+XM5 load a vdd_load vdd_load sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=2
++ ad={1*shared} as={1*shared} pd={1+2*shared} ps={1+2*shared}
+XM8 load b vdd_load vdd_load sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=2
++ ad={1*shared} as={1*shared} pd={1+2*shared} ps={1+2*shared}
+
+* Tail-enable pull-ups and their reset
+XMenable_a enable a clk vdd_load sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
++ ad={0.84*single} as={0.84*single} pd={2*(0.84+single)} ps={2*(0.84+single)}
+XMenable_b enable b clk vdd_load sky130_fd_pr__pfet_01v8_lvt w=0.84 l=0.35
++ ad={0.84*single} as={0.84*single} pd={2*(0.84+single)} ps={2*(0.84+single)}
+XMenable_reset enable clkb vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.15
++ ad={0.42*single} as={0.42*single} pd={2*(0.42+single)} ps={2*(0.42+single)}
 .ends
 
 * Supplies, clock and inputs
@@ -179,147 +108,88 @@ Vrefn vrefn 0 {vcm}
 * Threshold of the M5 load pfet at vgs = vds = 0.6 V
 Vprobe_gate probe_gate 0 0.6
 Vprobe_drain probe_drain 0 0.6
-Xvtp probe_drain probe_gate vdd_load vdd_load sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35
+Xvtp probe_drain probe_gate vdd_load vdd_load sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 m=2
 
-* One input finger per width, forced to points of the trajectory for .noise
+* One input finger, forced to points of the trajectory for .noise
 * Hforced turns the drain current into a voltage, and the body stays on vss as in the stage.
 Vforced_gate forced_gate 0 {vcm} ac 1
-Vforced_drain2 forced_drain2 0 {vdd}
-Vforced_source2 forced_source2 0 0
-Xforced2 forced_drain2 forced_gate forced_source2 0 sky130_fd_pr__nfet_01v8_lvt w=2 l={length}
-+ ad={2*shared} as={2*shared} pd={2+2*shared} ps={2+2*shared}
-Hforced2 sense2 0 Vforced_drain2 1
-Vforced_drain3 forced_drain3 0 {vdd}
-Vforced_source3 forced_source3 0 0
-Xforced3 forced_drain3 forced_gate forced_source3 0 sky130_fd_pr__nfet_01v8_lvt w=3 l={length}
-+ ad={3*shared} as={3*shared} pd={3+2*shared} ps={3+2*shared}
-Hforced3 sense3 0 Vforced_drain3 1
-Vforced_drain4 forced_drain4 0 {vdd}
-Vforced_source4 forced_source4 0 0
-Xforced4 forced_drain4 forced_gate forced_source4 0 sky130_fd_pr__nfet_01v8_lvt w=4 l={length}
-+ ad={4*shared} as={4*shared} pd={4+2*shared} ps={4+2*shared}
-Hforced4 sense4 0 Vforced_drain4 1
+Vforced_drain forced_drain 0 {vdd}
+Vforced_source forced_source 0 0
+Xforced forced_drain forced_gate forced_source 0 sky130_fd_pr__nfet_01v8_lvt w={width} l={length}
++ ad={width*shared} as={width*shared} pd={width+2*shared} ps={width+2*shared}
+Hforced sense 0 Vforced_drain 1
 
 * Stage grid
-* Each line pair or group is one configuration, in the order of the lists in the control block.
-* 1: w=2 fingers=3 cnode=0 switch=2
-Xs1 a1 b1 common1 tailcap1 clk_in1 vdd vdd_load load clk clkb 0 vinp vinn vrefp vrefn stage_3 w=2
-Xt1 common1 clk_in1 tailcap1 0 tail_switch_2
-* 2: w=2 fingers=3 cnode=0 switch=8
-Xs2 a2 b2 common2 tailcap2 clk_in2 vdd vdd_load load clk clkb 0 vinp vinn vrefp vrefn stage_3 w=2
-Xt2 common2 clk_in2 tailcap2 0 tail_switch_8
-* 3: w=2 fingers=3 cnode=50 switch=2
-Xs3 a3 b3 common3 tailcap3 clk_in3 vdd vdd_load load clk clkb 0 vinp vinn vrefp vrefn stage_3 w=2
-Xt3 common3 clk_in3 tailcap3 0 tail_switch_2
-Xca3 a3 0 node_capacitor_50
-Xcb3 b3 0 node_capacitor_50
-* 4: w=2 fingers=3 cnode=50 switch=8
-Xs4 a4 b4 common4 tailcap4 clk_in4 vdd vdd_load load clk clkb 0 vinp vinn vrefp vrefn stage_3 w=2
-Xt4 common4 clk_in4 tailcap4 0 tail_switch_8
-Xca4 a4 0 node_capacitor_50
-Xcb4 b4 0 node_capacitor_50
-* 5: w=2 fingers=3 cnode=100 switch=2
-Xs5 a5 b5 common5 tailcap5 clk_in5 vdd vdd_load load clk clkb 0 vinp vinn vrefp vrefn stage_3 w=2
-Xt5 common5 clk_in5 tailcap5 0 tail_switch_2
-Xca5 a5 0 node_capacitor_100
-Xcb5 b5 0 node_capacitor_100
-* 6: w=2 fingers=3 cnode=100 switch=8
-Xs6 a6 b6 common6 tailcap6 clk_in6 vdd vdd_load load clk clkb 0 vinp vinn vrefp vrefn stage_3 w=2
-Xt6 common6 clk_in6 tailcap6 0 tail_switch_8
-Xca6 a6 0 node_capacitor_100
-Xcb6 b6 0 node_capacitor_100
-* 7: w=3 fingers=4 cnode=0 switch=2
-Xs7 a7 b7 common7 tailcap7 clk_in7 vdd vdd_load load clk clkb 0 vinp vinn vrefp vrefn stage_4 w=3
-Xt7 common7 clk_in7 tailcap7 0 tail_switch_2
-* 8: w=3 fingers=4 cnode=0 switch=8
-Xs8 a8 b8 common8 tailcap8 clk_in8 vdd vdd_load load clk clkb 0 vinp vinn vrefp vrefn stage_4 w=3
-Xt8 common8 clk_in8 tailcap8 0 tail_switch_8
-* 9: w=3 fingers=4 cnode=50 switch=2
-Xs9 a9 b9 common9 tailcap9 clk_in9 vdd vdd_load load clk clkb 0 vinp vinn vrefp vrefn stage_4 w=3
-Xt9 common9 clk_in9 tailcap9 0 tail_switch_2
+* Each group is one configuration, in the order of the lists in the control block.
+* 1: cnode=0 switch=8
+Xs1 a1 b1 common1 tailcap1 clk_in1 vdd vdd_load load clk clkb 0 vinp vinn vrefp vrefn stage
+Xt1 common1 clk_in1 tailcap1 0 tail_switch count=4
+* 2: cnode=0 switch=12
+Xs2 a2 b2 common2 tailcap2 clk_in2 vdd vdd_load load clk clkb 0 vinp vinn vrefp vrefn stage
+Xt2 common2 clk_in2 tailcap2 0 tail_switch count=6
+* 3: cnode=0 switch=16
+Xs3 a3 b3 common3 tailcap3 clk_in3 vdd vdd_load load clk clkb 0 vinp vinn vrefp vrefn stage
+Xt3 common3 clk_in3 tailcap3 0 tail_switch count=8
+* 4: cnode=25 switch=8
+Xs4 a4 b4 common4 tailcap4 clk_in4 vdd vdd_load load clk clkb 0 vinp vinn vrefp vrefn stage
+Xt4 common4 clk_in4 tailcap4 0 tail_switch count=4
+Xca4 a4 0 node_capacitor_25
+Xcb4 b4 0 node_capacitor_25
+* 5: cnode=25 switch=12
+Xs5 a5 b5 common5 tailcap5 clk_in5 vdd vdd_load load clk clkb 0 vinp vinn vrefp vrefn stage
+Xt5 common5 clk_in5 tailcap5 0 tail_switch count=6
+Xca5 a5 0 node_capacitor_25
+Xcb5 b5 0 node_capacitor_25
+* 6: cnode=25 switch=16
+Xs6 a6 b6 common6 tailcap6 clk_in6 vdd vdd_load load clk clkb 0 vinp vinn vrefp vrefn stage
+Xt6 common6 clk_in6 tailcap6 0 tail_switch count=8
+Xca6 a6 0 node_capacitor_25
+Xcb6 b6 0 node_capacitor_25
+* 7: cnode=50 switch=8
+Xs7 a7 b7 common7 tailcap7 clk_in7 vdd vdd_load load clk clkb 0 vinp vinn vrefp vrefn stage
+Xt7 common7 clk_in7 tailcap7 0 tail_switch count=4
+Xca7 a7 0 node_capacitor_50
+Xcb7 b7 0 node_capacitor_50
+* 8: cnode=50 switch=12
+Xs8 a8 b8 common8 tailcap8 clk_in8 vdd vdd_load load clk clkb 0 vinp vinn vrefp vrefn stage
+Xt8 common8 clk_in8 tailcap8 0 tail_switch count=6
+Xca8 a8 0 node_capacitor_50
+Xcb8 b8 0 node_capacitor_50
+* 9: cnode=50 switch=16
+Xs9 a9 b9 common9 tailcap9 clk_in9 vdd vdd_load load clk clkb 0 vinp vinn vrefp vrefn stage
+Xt9 common9 clk_in9 tailcap9 0 tail_switch count=8
 Xca9 a9 0 node_capacitor_50
 Xcb9 b9 0 node_capacitor_50
-* 10: w=3 fingers=4 cnode=50 switch=8
-Xs10 a10 b10 common10 tailcap10 clk_in10 vdd vdd_load load clk clkb 0 vinp vinn vrefp vrefn stage_4 w=3
-Xt10 common10 clk_in10 tailcap10 0 tail_switch_8
-Xca10 a10 0 node_capacitor_50
-Xcb10 b10 0 node_capacitor_50
-* 11: w=3 fingers=4 cnode=100 switch=2
-Xs11 a11 b11 common11 tailcap11 clk_in11 vdd vdd_load load clk clkb 0 vinp vinn vrefp vrefn stage_4 w=3
-Xt11 common11 clk_in11 tailcap11 0 tail_switch_2
+* 10: cnode=100 switch=8
+Xs10 a10 b10 common10 tailcap10 clk_in10 vdd vdd_load load clk clkb 0 vinp vinn vrefp vrefn stage
+Xt10 common10 clk_in10 tailcap10 0 tail_switch count=4
+Xca10 a10 0 node_capacitor_100
+Xcb10 b10 0 node_capacitor_100
+* 11: cnode=100 switch=12
+Xs11 a11 b11 common11 tailcap11 clk_in11 vdd vdd_load load clk clkb 0 vinp vinn vrefp vrefn stage
+Xt11 common11 clk_in11 tailcap11 0 tail_switch count=6
 Xca11 a11 0 node_capacitor_100
 Xcb11 b11 0 node_capacitor_100
-* 12: w=3 fingers=4 cnode=100 switch=8
-Xs12 a12 b12 common12 tailcap12 clk_in12 vdd vdd_load load clk clkb 0 vinp vinn vrefp vrefn stage_4 w=3
-Xt12 common12 clk_in12 tailcap12 0 tail_switch_8
+* 12: cnode=100 switch=16
+Xs12 a12 b12 common12 tailcap12 clk_in12 vdd vdd_load load clk clkb 0 vinp vinn vrefp vrefn stage
+Xt12 common12 clk_in12 tailcap12 0 tail_switch count=8
 Xca12 a12 0 node_capacitor_100
 Xcb12 b12 0 node_capacitor_100
-* 13: w=4 fingers=4 cnode=0 switch=2
-Xs13 a13 b13 common13 tailcap13 clk_in13 vdd vdd_load load clk clkb 0 vinp vinn vrefp vrefn stage_4 w=4
-Xt13 common13 clk_in13 tailcap13 0 tail_switch_2
-* 14: w=4 fingers=4 cnode=0 switch=8
-Xs14 a14 b14 common14 tailcap14 clk_in14 vdd vdd_load load clk clkb 0 vinp vinn vrefp vrefn stage_4 w=4
-Xt14 common14 clk_in14 tailcap14 0 tail_switch_8
-* 15: w=4 fingers=4 cnode=50 switch=2
-Xs15 a15 b15 common15 tailcap15 clk_in15 vdd vdd_load load clk clkb 0 vinp vinn vrefp vrefn stage_4 w=4
-Xt15 common15 clk_in15 tailcap15 0 tail_switch_2
-Xca15 a15 0 node_capacitor_50
-Xcb15 b15 0 node_capacitor_50
-* 16: w=4 fingers=4 cnode=50 switch=8
-Xs16 a16 b16 common16 tailcap16 clk_in16 vdd vdd_load load clk clkb 0 vinp vinn vrefp vrefn stage_4 w=4
-Xt16 common16 clk_in16 tailcap16 0 tail_switch_8
-Xca16 a16 0 node_capacitor_50
-Xcb16 b16 0 node_capacitor_50
-* 17: w=4 fingers=4 cnode=100 switch=2
-Xs17 a17 b17 common17 tailcap17 clk_in17 vdd vdd_load load clk clkb 0 vinp vinn vrefp vrefn stage_4 w=4
-Xt17 common17 clk_in17 tailcap17 0 tail_switch_2
-Xca17 a17 0 node_capacitor_100
-Xcb17 b17 0 node_capacitor_100
-* 18: w=4 fingers=4 cnode=100 switch=8
-Xs18 a18 b18 common18 tailcap18 clk_in18 vdd vdd_load load clk clkb 0 vinp vinn vrefp vrefn stage_4 w=4
-Xt18 common18 clk_in18 tailcap18 0 tail_switch_8
-Xca18 a18 0 node_capacitor_100
-Xcb18 b18 0 node_capacitor_100
-* 19: w=4 fingers=6 cnode=0 switch=2
-Xs19 a19 b19 common19 tailcap19 clk_in19 vdd vdd_load load clk clkb 0 vinp vinn vrefp vrefn stage_6 w=4
-Xt19 common19 clk_in19 tailcap19 0 tail_switch_2
-* 20: w=4 fingers=6 cnode=0 switch=8
-Xs20 a20 b20 common20 tailcap20 clk_in20 vdd vdd_load load clk clkb 0 vinp vinn vrefp vrefn stage_6 w=4
-Xt20 common20 clk_in20 tailcap20 0 tail_switch_8
-* 21: w=4 fingers=6 cnode=50 switch=2
-Xs21 a21 b21 common21 tailcap21 clk_in21 vdd vdd_load load clk clkb 0 vinp vinn vrefp vrefn stage_6 w=4
-Xt21 common21 clk_in21 tailcap21 0 tail_switch_2
-Xca21 a21 0 node_capacitor_50
-Xcb21 b21 0 node_capacitor_50
-* 22: w=4 fingers=6 cnode=50 switch=8
-Xs22 a22 b22 common22 tailcap22 clk_in22 vdd vdd_load load clk clkb 0 vinp vinn vrefp vrefn stage_6 w=4
-Xt22 common22 clk_in22 tailcap22 0 tail_switch_8
-Xca22 a22 0 node_capacitor_50
-Xcb22 b22 0 node_capacitor_50
-* 23: w=4 fingers=6 cnode=100 switch=2
-Xs23 a23 b23 common23 tailcap23 clk_in23 vdd vdd_load load clk clkb 0 vinp vinn vrefp vrefn stage_6 w=4
-Xt23 common23 clk_in23 tailcap23 0 tail_switch_2
-Xca23 a23 0 node_capacitor_100
-Xcb23 b23 0 node_capacitor_100
-* 24: w=4 fingers=6 cnode=100 switch=8
-Xs24 a24 b24 common24 tailcap24 clk_in24 vdd vdd_load load clk clkb 0 vinp vinn vrefp vrefn stage_6 w=4
-Xt24 common24 clk_in24 tailcap24 0 tail_switch_8
-Xca24 a24 0 node_capacitor_100
-Xcb24 b24 0 node_capacitor_100
 
 .control
 set num_threads=1
 set corner = tt
 set temperature = 27
-set length = 0.15
+set fingers = 8
+set length = 0.5
+set width = 3
+set switch_length = 0.25
 
 * Stage grid lists
-set instances = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 )
-set widths = ( 2 2 2 2 2 2 3 3 3 3 3 3 4 4 4 4 4 4 4 4 4 4 4 4 )
-set fingers = ( 3 3 3 3 3 3 4 4 4 4 4 4 4 4 4 4 4 4 6 6 6 6 6 6 )
-set cnodes = ( 0 0 50 50 100 100 0 0 50 50 100 100 0 0 50 50 100 100 0 0 50 50 100 100 )
-set switches = ( 2 8 2 8 2 8 2 8 2 8 2 8 2 8 2 8 2 8 2 8 2 8 2 8 )
-set capacitors = ( 32 64 128 )
+set instances = ( 1 2 3 4 5 6 7 8 9 10 11 12 )
+set cnodes = ( 0 0 0 25 25 25 50 50 50 100 100 100 )
+set switches = ( 8 12 16 8 12 16 8 12 16 8 12 16 )
+set capacitors = ( 64 96 128 )
 
 * Compares measured
 * The edges are at 2 ns + k x 4 ns. Compares 9 and 10 are in steady state, the first with +dvin and the second with -dvin.
@@ -338,7 +208,7 @@ let gmin_start = 1e-12
 let gmin_steps = 8
 
 * Per-instance storage, one slot per instance counted from 1
-let size = 25
+let size = 13
 let bias_drain = vector(size*points)*0
 let bias_source = vector(size*points)*0
 let bias_weight = vector(size*points)*0
@@ -346,7 +216,10 @@ let common_previous = vector(size)*0
 let largest = 0
 
 foreach ctail $capacitors
+  alterparam width = $width
+  alterparam fingers = $fingers
   alterparam length = $length
+  alterparam switch_length = $switch_length
   alterparam ctail = $ctail
   reset
   option temp=$temperature
@@ -358,7 +231,7 @@ foreach ctail $capacitors
   foreach k $instances
     save a{$k} b{$k} common{$k} i(v.xs{$k}.vsupply) i(v.xs{$k}.vclock) i(v.xt{$k}.vsense)
     foreach device xm1 xm2 xm3 xm4
-      save @m.xs{$k}.{$device}.xf1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xs{$k}.{$device}.xf1.msky130_fd_pr__nfet_01v8_lvt[id]
+      save @m.xs{$k}.{$device}.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xs{$k}.{$device}.msky130_fd_pr__nfet_01v8_lvt[id]
     end
   end
 
@@ -368,8 +241,7 @@ foreach ctail $capacitors
   let threshold = vdd - vtp[length(vtp)-1]
 
   foreach k $instances
-    set label = "$corner stage w=$widths[$k],l=$length,fingers=$fingers[$k],ctail=$ctail,cnode=$cnodes[$k],switch=$switches[$k]"
-    let fingers = $fingers[$k]
+    set label = "$corner stage w=$width,l=$length,fingers=$fingers,ctail=$ctail,cnode=$cnodes[$k],switch=$switches[$k],switch_l=$switch_length"
 
     * Both measured compares
     let t_fall_sum = 0
@@ -409,12 +281,12 @@ foreach ctail $capacitors
       end
       if a_first
         let side_node = v(a{$k})
-        let side_gm = @m.xs{$k}.xm1.xf1.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xs{$k}.xm3.xf1.msky130_fd_pr__nfet_01v8_lvt[gm]
-        let side_id = @m.xs{$k}.xm1.xf1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xs{$k}.xm3.xf1.msky130_fd_pr__nfet_01v8_lvt[id]
+        let side_gm = @m.xs{$k}.xm1.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xs{$k}.xm3.msky130_fd_pr__nfet_01v8_lvt[gm]
+        let side_id = @m.xs{$k}.xm1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xs{$k}.xm3.msky130_fd_pr__nfet_01v8_lvt[id]
       else
         let side_node = v(b{$k})
-        let side_gm = @m.xs{$k}.xm2.xf1.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xs{$k}.xm4.xf1.msky130_fd_pr__nfet_01v8_lvt[gm]
-        let side_id = @m.xs{$k}.xm2.xf1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xs{$k}.xm4.xf1.msky130_fd_pr__nfet_01v8_lvt[id]
+        let side_gm = @m.xs{$k}.xm2.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xs{$k}.xm4.msky130_fd_pr__nfet_01v8_lvt[gm]
+        let side_id = @m.xs{$k}.xm2.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xs{$k}.xm4.msky130_fd_pr__nfet_01v8_lvt[id]
       end
       let t_fall = cross - edge_time
       let t_fall_sum = t_fall_sum + t_fall
@@ -439,7 +311,7 @@ foreach ctail $capacitors
       let a_peak_sum = a_peak_sum + a_peak
       let i_tail_sum = i_tail_sum + tail_charge/t_fall
       let gm_id_sum = gm_id_sum + gm_integral/id_integral
-      let c_node_sum = c_node_sum + fingers*fall_charge/(a_peak - a_cross)
+      let c_node_sum = c_node_sum + fall_charge/(a_peak - a_cross)
 
       * Common source before the edge and at the end of the compare
       let before_edge = edge_time - edge
@@ -537,7 +409,7 @@ foreach ctail $capacitors
     let step = step + 1
   end
   if step gt gmin_steps
-    echo "note $corner l=$length ctail=$ctail common source still moving at gmin $&gmin_value"
+    echo "note $corner fingers=$fingers l=$length ctail=$ctail common source still moving at gmin $&gmin_value"
   end
 
   * First compare from the settled reset
@@ -545,7 +417,7 @@ foreach ctail $capacitors
   let vtp = abs(@m.xvtp.msky130_fd_pr__pfet_01v8_lvt[vth])
   let threshold = vdd - vtp[length(vtp)-1]
   foreach k $instances
-    set label = "$corner stage w=$widths[$k],l=$length,fingers=$fingers[$k],ctail=$ctail,cnode=$cnodes[$k],switch=$switches[$k]"
+    set label = "$corner stage w=$width,l=$length,fingers=$fingers,ctail=$ctail,cnode=$cnodes[$k],switch=$switches[$k],switch_l=$switch_length"
     let first_edge = period/2
     let time_a = 1
     let time_b = 1
@@ -574,8 +446,7 @@ foreach ctail $capacitors
   delete all
   option gmin=1e-12
   foreach k $instances
-    set label = "$corner stage w=$widths[$k],l=$length,fingers=$fingers[$k],ctail=$ctail,cnode=$cnodes[$k],switch=$switches[$k]"
-    set w = $widths[$k]
+    set label = "$corner stage w=$width,l=$length,fingers=$fingers,ctail=$ctail,cnode=$cnodes[$k],switch=$switches[$k],switch_l=$switch_length"
     let weighted = 0
     let weights = 0
     let point = 0
@@ -584,12 +455,12 @@ foreach ctail $capacitors
       set slot_index = "$&slot"
       let drain_v = bias_drain[$slot_index]
       let source_v = bias_source[$slot_index]
-      alter vforced_drain{$w} = $&drain_v
-      alter vforced_source{$w} = $&source_v
-      noise v(sense{$w}) vforced_gate dec 2 1e7 1e9
+      alter vforced_drain = $&drain_v
+      alter vforced_source = $&source_v
+      noise v(sense) vforced_gate dec 2 1e7 1e9
       setplot previous
       let sid = vecmin(onoise_spectrum)^2
-      let gm = @m.xforced{$w}.msky130_fd_pr__nfet_01v8_lvt[gm]
+      let gm = @m.xforced.msky130_fd_pr__nfet_01v8_lvt[gm]
       let gamma = sid/(four_k*kelvin*gm)
       let const.weighted = const.weighted + gamma*const.bias_weight[$slot_index]
       let const.weights = const.weights + const.bias_weight[$slot_index]

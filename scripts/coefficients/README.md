@@ -6,7 +6,7 @@ The sizing code takes every device and input-stage coefficient from `coefficient
 |---|---|---|
 | `device.sp` | one per corner | `.op`, `.ac` and `.noise` of one finger of every grid geometry of nfet_01v8_lvt and pfet_01v8_lvt |
 | `mismatch.sp` | one per corner, from the `_mm` sections | threshold and current mismatch of pairs of equal devices, 100 fixed seeds |
-| `stage.sp` | one per corner and input length | the comparator's input stage over a ten-cycle transient integration |
+| `stage.sp` | one per corner and input device | the comparator's input stage over a ten-cycle transient integration |
 
 ## Regenerating
 
@@ -14,7 +14,7 @@ The sizing code takes every device and input-stage coefficient from `coefficient
 make -C scripts/coefficients -j3
 ```
 
-The default target rebuilds `coefficients.txt`. Each run gets a folder of its own under `build/coefficients/`, holding the deck with its corner written in, the log and the rows it printed. Every ngspice uses one thread. A clean regeneration runs 25 jobs and took 13 minutes 41 seconds at `-j3` on a machine shared with other runs, or 38 CPU-minutes, of which the stage runs took 36. A run that prints no rows stops the build, and so does a row that is not five fields ending in a number.
+The default target rebuilds `coefficients.txt`. Each run gets a folder of its own under `build/coefficients/`, holding the deck with its corner written in, the log and the rows it printed. Every ngspice uses one thread. A clean regeneration runs 25 jobs and took 4 minutes 18 seconds at `-j3` on a machine shared with other runs, or 12 CPU-minutes, of which the stage runs took about 7. A run that prints no rows stops the build, and so does a row that is not five fields ending in a number.
 
 ## Table
 
@@ -32,7 +32,7 @@ Each line is `corner part conditions quantity value`, with values in SI units an
 | `vtp`, `t_fall`, `fell`, `a_peak`, `i_tail`, `gm_id`, `gamma`, `c_node`, `gain`, `common_edge`, `common_end`, `q_vdd`, `q_clk` | stage | steady state, last two compares |
 | `common_idle`, `gmin_idle`, `t_fall_idle`, `fell_idle` | stage | settled reset and the first compare after it |
 
-The nfet grid is w in {0.42, 1, 2, 4, 8} by l in {0.15, 0.25, 0.5, 1} µm and the pfet grid is w in {0.42, 1, 2, 4} by l in {0.35, 0.5, 1} µm, both whole at every corner and in mismatch. The stage grid is the input width and finger count in {2 × 3, 3 × 4, 4 × 4, 4 × 6}, l in {0.15, 0.25, 0.5} µm, `ctail` in {32, 64, 128} µm², `cnode` in {0, 50, 100} fF and `switch` in {2, 8} µm, which is 216 configurations per corner.
+The nfet grid is w in {0.42, 1, 2, 4, 8} by l in {0.15, 0.25, 0.5, 1} µm and the pfet grid is w in {0.42, 1, 2, 4} by l in {0.35, 0.5, 1} µm, both whole at every corner and in mismatch. The stage grid takes each input device as fingers 3 µm wide, eight of 0.5 µm, four of 0.5 µm or eight of 0.25 µm, with `ctail` in {64, 96, 128} µm², `cnode` in {0, 25, 50, 100} fF and `switch` in {8, 12, 16} µm, which is 108 configurations per corner. Every stage row also carries `switch_l`, the tail switch length of 0.25 µm.
 
 ## Devices
 
@@ -44,9 +44,26 @@ Mismatch uses the `_mm` sections, where the kit draws a threshold shift for ever
 
 ## Input stage
 
-The stage is the architecture's input stage built from kit devices with ideal clocks and inputs. M1 (vinp) and M3 (vrefn) pull on `a`, and M2 (vrefp) and M4 (vinn) pull on `b`. The tail switch of L = 0.15 µm has one finger per 2 µm. Ctail is eight fingers 4 µm wide and `ctail`/32 µm long. Mreset is 1/0.15 µm on `clkb`. MA and MB (2/0.35 µm) and Meq (1/0.35 µm) are on `clk`. The gates of M5 and M8 (2/0.35 µm) load the nodes, and `cnode` adds an nfet MOS capacitor to each node, sized at 7.5 fF/µm², the inverted gate of a 4 × 4 µm device at 1 V and tt. Fingers inside an array carry half of a 0.28 µm shared diffusion. M5 and M8 take their sources from a second 1.2 V source, so that `q_vdd` counts only the input stage and its precharge.
+The stage is the architecture's input stage built from kit devices with ideal clocks and inputs. M1 (vinp) and M3 (vrefn) pull on `a`, and M2 (vrefp) and M4 (vinn) pull on `b`.
 
-All inputs sit at 0.84 V, and vinp − vinn alternates between +1 mV and −1 mV from one compare to the next. The clock runs ten cycles at 250 MHz, and the quantities are read on the ninth compare (+1 mV) and the tenth (−1 mV) and averaged. One netlist holds the 24 configurations of one input length, and `alterparam` with `reset` steps `ctail` inside the run. For one configuration at tt, a maximum step of 20 ps moved `t_fall`, `a_peak`, `gm_id` and `gain` by less than 0.5 % and `i_tail` by 3 % against a 5 ps run.
+| device | drawn as | connection |
+|---|---|---|
+| M1, M2, M3, M4 | `fingers` fingers of `w`/`l` | drain on `a` or `b`, source on `common` |
+| Mtail1 | `switch`/2 fingers of 2/0.25 µm | gate on `clk`, from `common` to `tailcap` |
+| Ctail | `ctail`/16 fingers of 4/4 µm | gate on vdd, source and drain on `tailcap`, body on vss |
+| Mreset | 4 fingers of 1/0.15 µm | gate on `clkb`, from `tailcap` to vss |
+| MA, MB | 2 fingers of 1/0.35 µm each | gate on `clk`, precharge `a` and `b` |
+| Meq | 0.84/0.35 µm | gate on `clk`, from `a` to `b` |
+| M5, M8 | 2 fingers of 1/0.35 µm each | gate on `a` or `b`, drain held at 1.0 V |
+| tail-enable pull-ups | 0.84/0.35 µm pfet on each side | gate on `a` or `b`, source on `clk`, drain on `enable` |
+| enable reset | 0.42/0.15 µm nfet | gate on `clkb`, holds `enable` at 0 V in reset |
+| node capacitors | nfet MOS capacitor, `cnode` on each node | gate on `a` or `b`, source, drain and body on vss |
+
+Ctail has its gate on vdd and its channel on `tailcap`, so that the channel stays inverted while `tailcap` rises from 0 V. The node capacitors are sized at 7.5 fF/µm², the inverted gate of a 4 × 4 µm device at 1 V and tt, and drawn on the 5 nm grid. A `cnode` of 25 fF is one finger of 4 × 0.835 µm, 50 fF is one of 4 × 1.665 µm and 100 fF is two of 4 × 1.665 µm. Fingers inside an array carry half of a 0.28 µm shared diffusion, and single devices the 0.285 µm end extension. `vtp` is the threshold magnitude of one finger of the M5 load at vgs = vds = 0.6 V.
+
+M5 and M8 take their sources and bodies from a second 1.2 V source, so that `q_vdd` counts only the input stage and its precharge. The tail-enable pull-ups take their sources from `clk` outside the stage's ammeter, so that `q_clk` counts only the input stage as well. They are there for the load that their gates put on `a` and `b`. The latch tail that `enable` drives in the comparator is left out.
+
+All inputs sit at 0.84 V, and vinp − vinn alternates between +1 mV and −1 mV from one compare to the next. The clock runs ten cycles at 250 MHz, and the quantities are read on the ninth compare (+1 mV) and the tenth (−1 mV) and averaged. One netlist holds the 12 configurations of one input device, and `alterparam` with `reset` steps `ctail` inside the run. Each array is one kit instance with the multiplier `m`, for which ngspice reports gm and id of the whole array.
 
 | quantity | taken as |
 |---|---|
@@ -61,24 +78,39 @@ All inputs sit at 0.84 V, and vinp − vinn alternates between +1 mV and −1 mV
 | `common_idle`, `gmin_idle` | `.op` with `clk` low, gmin lowered a decade at a time from 1e-12 until no common source of the netlist moves by 1 mV, at most to 1e-20 |
 | `t_fall_idle`, `fell_idle` | the first compare from that operating point |
 
-When neither node crosses within the 2 ns compare, `fell` is 0, `t_fall` is 2 ns and the window quantities run to the end of the compare. The whole grid with `cnode` = 200 fF took 54 CPU-minutes, over the 45 that we allow the script. With 200 fF no configuration fell by `vtp` within the compare at tt, ss_cold or ff_cold, so we dropped that column.
+When neither node crosses within the 2 ns compare, `fell` is 0, `t_fall` is 2 ns and the window quantities run to the end of the compare. This happens in steady state only at ss_cold with `ctail` = 64 and `cnode` = 100, and after a settled reset in 20 configurations at ss_cold, all with `cnode` of 50 or 100.
+
+With `cnode` = 100 fF the precharge does not bring `a` and `b` back to VDD within the 2 ns reset at tt, ss_cold and ss_hot, so `a_peak` stays below 1.2 V in 54 rows. At ss_hot with eight 0.5 µm fingers, `ctail` = 96 and `switch` = 12, `a` starts the compare at 1.084 V.
+
+### Time step
+
+The transient runs with a maximum step of 20 ps and trapezoidal integration. We ran the tt deck with eight 0.5 µm fingers again with Gear integration at 5 ps and compared its 36 configurations.
+
+| quantity | 20 ps trapezoidal against 5 ps Gear |
+|---|---|
+| `t_fall`, `a_peak`, `gm_id`, `gain`, `gamma`, `q_vdd` | within 1.3 % |
+| `i_tail` | 0 to +3.6 % |
+| `c_node` | −8.6 % to +4.6 % |
+| `q_clk` | 0 to +37 % |
+
+`q_clk` is the one quantity that the step spoils. It counts only the current that flows into the pin, so the trapezoidal rule's ringing at the clock edges most likely adds to it instead of cancelling. Gear at 20 ps holds `q_clk` within 1.7 % of Gear at 5 ps, and trapezoidal at 5 ps is still up to 8.9 % high. We checked only tt, where the table's `q_clk` is never low, so the sizing code should read it as an upper bound.
 
 ## Checks
 
-We held two rows of the table against a separate calculation and one gamma against the architecture's budget figure.
+We held three rows of the table against separate runs and one gamma against the architecture's budget figure.
 
 | check | table | separate figure |
 |---|---|---|
 | gm/ID of nfet_01v8_lvt 4 × 0.5 µm at vgs = 0.45 V, vds = 0.6 V, tt | 12.7056 µS / 0.537884 µA = 23.62 | 23.62 from a separate `.op` of that device |
-| `q_vdd` of the stage w = 4, l = 0.5, 4 fingers, `ctail` = 64, `cnode` = 50, `switch` = 2 at tt | 66.2 fC | 48.5 fC from `c_node` (65.9 fF) times the falls of `a` and `b` at the end of the compare (0.370 V and 0.366 V), and about 13.5 fC more for the 71 mV rise of the common source during reset on roughly 190 fF |
+| `t_fall` and `a_peak` of the stage w = 3, l = 0.5, 8 fingers, `ctail` = 96, `cnode` = 0, `switch` = 12 at tt | 121.8 ps and 1.475 V | 121.8 ps and 1.475 V from a separate netlist of the same stage with every input finger drawn, 122.2 ps and 1.490 V at a 5 ps step |
 
-The `q_vdd` check ran the stage deck at tt with `ctail` = 64 and read the node voltages at 36 ns and 40 ns. C·ΔV of the two nodes accounts for 73 % of the charge. Adding the common source's recharge through the input devices, which the architecture describes under Energy, brings the hand figure to 62 fC, 6 % under the table. We did not estimate the remaining 4 fC by hand.
+A full-comparator run at tt had `a` peak at 1.35 V and fall to VDD − |Vtp| 0.37 ns after the edge, with a 64 µm² tail capacitor and a 4 µm tail switch of L = 0.5 µm. The separate netlist with that tail gives 1.411 V and 0.316 ns at a 5 ps step, so the stage alone peaks 61 mV higher and falls 15 % sooner. We do not have the comparator's deck and did not trace that difference. At `ctail` = 96 the 12 µm switch of L = 0.25 µm makes the fall 2.4 times faster than the 4 µm switch of L = 0.5 µm (0.122 ns against 0.294 ns), and it also raises the peak. At a 5 ps step the peak is 1.411 V, 1.437 V, 1.456 V and 1.490 V for switches of 4/0.5, 4/0.25, 12/0.5 and 12/0.25 µm. We have not separated the cause of that rise.
 
 The architecture gives γ = 2.03, 1.96, 1.82 and 1.49 for one 12 × 1 µm nfet_01v8_lvt at 45, 24, 11 and 2.2 µA at ff 125 °C. A separate `.noise` of that device at vds = 0.6 V, with the density taken as in `device.sp`, gives 2.01, 1.91, 1.74 and 1.37. The table's 8 × 1 µm rows at ff_hot, interpolated at the same current per µm, give 2.01, 1.91, 1.74 and 1.38. Our figures are 1 % to 8 % lower than the budget, most in weak inversion. Flicker noise does not explain the gap, since at 2.2 µA the density is flat within 0.2 % from 1 MHz to 1 GHz. The architecture does not give the drain voltage of its run, which is the likeliest difference.
 
 ## Notes on the kit
 
-- The model reports the pfet's `vth` as a magnitude, positive for a device that is off at vgs = 0. At ff_hot the 0.35 µm pfets read −98 mV to +5 mV, so they conduct with no gate drive. The 2/0.35 µm load reads −34 mV and carries 1 µA at |vgs| = 24 mV. Stage `vtp` is the magnitude of that figure, so `t_fall` at ff_hot ends with the kick, and `c_node` falls back to the whole compare there.
-- At ss_cold the common source in reset still moved by more than 1 mV per decade at gmin = 1e-20 in every run, and Newton failed at the lowest gmin steps, where ngspice fell back to its transient operating point. `common_idle` at ss_cold is the value at 1e-20.
+- The model reports the pfet's `vth` as a magnitude, positive for a device that is off at vgs = 0. At ff_hot the 0.35 µm pfets read −98 mV to +5 mV, so they conduct with no gate drive. The 1/0.35 µm finger of the M5 load reads −41 mV. Stage `vtp` is the magnitude of that figure, so `t_fall` at ff_hot ends soon after the kick.
+- At ss_cold the common source in reset still moved by more than 1 mV per decade at gmin = 1e-20 in four of the nine `ctail` steps, and `common_idle` there is the value at 1e-20. Newton failed at the lowest gmin steps in one ss_cold run, where ngspice fell back to its transient operating point.
 - `.noise` writes no spectrum while a `save` list is active, so the stage deck clears the list before its noise runs.
 - The pfet pair mismatch at 2 × 0.35 µm is 21.4 mV at tt in our table, against the kit's coefficient of 18.4 mV and the architecture's 10.5 mV from 40 samples.
