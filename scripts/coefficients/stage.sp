@@ -236,7 +236,15 @@ foreach ctail $capacitors
   end
 
   * Ten cycles at 250 MHz
+  * Gear integration, since trapezoidal ringing at this step counted up to
+  * 37 % extra charge into clk. A run that stops short fails the job.
+  option method=gear
   tran 20p 42n
+  let reached = time[length(time)-1]
+  if reached lt 41.9n
+    echo "stage transient stopped at $&reached"
+    quit 1
+  end
   let vtp = abs(@m.xvtp.msky130_fd_pr__pfet_01v8_lvt[vth])
   let threshold = vdd - vtp[length(vtp)-1]
 
@@ -414,6 +422,11 @@ foreach ctail $capacitors
 
   * First compare from the settled reset
   tran 20p 4.1n
+  let reached = time[length(time)-1]
+  if reached lt 4.09n
+    echo "first compare transient stopped at $&reached"
+    quit 1
+  end
   let vtp = abs(@m.xvtp.msky130_fd_pr__pfet_01v8_lvt[vth])
   let threshold = vdd - vtp[length(vtp)-1]
   foreach k $instances
