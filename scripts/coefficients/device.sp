@@ -92,7 +92,7 @@ set geometries = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 2
 set polarities = ( 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 )
 set widths = ( 0.42 0.42 0.42 0.42 1 1 1 1 2 2 2 2 4 4 4 4 8 8 8 8 0.42 0.42 0.42 1 1 1 2 2 2 4 4 4 )
 set lengths = ( 0.15 0.25 0.5 1 0.15 0.25 0.5 1 0.15 0.25 0.5 1 0.15 0.25 0.5 1 0.15 0.25 0.5 1 0.35 0.5 1 0.35 0.5 1 0.35 0.5 1 0.35 0.5 1 )
-set gate_sweep = ( 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 )
+set gate_sweep = ( 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.90 1.00 1.10 1.20 )
 
 * Small-signal frequencies
 * Gate and drain capacitance come from the imaginary part of the terminal current at 1 MHz.

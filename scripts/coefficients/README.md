@@ -23,7 +23,7 @@ Each line is `corner part conditions quantity value`, with values in SI units an
 | quantity | part | conditions |
 |---|---|---|
 | `vth` | device | vgs = vds = 0.6 V, the model's own threshold at that bias |
-| `id`, `gm`, `gds`, `cgg`, `sid`, `gamma` | device | vds = 0.6 V, vgs from 0.2 V to 0.8 V in 50 mV steps |
+| `id`, `gm`, `gds`, `cgg`, `sid`, `gamma` | device | vds = 0.6 V, vgs from 0.2 V to 0.8 V in 50 mV steps, then to 1.2 V in 100 mV steps |
 | `cdd` | device | vgs = 0, vds = 0.6 V |
 | `cgg` | device | also at vgs = 1.2 V, vds = 0 and at vgs = vds = 0 |
 | `ioff` | device | vgs = 0, vds = 1.2 V, single and `stack=2` |
