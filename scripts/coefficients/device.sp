@@ -80,6 +80,11 @@ Xg29 gate_p drain_p pfet_01v8_lvt w=2 l=1
 Xg30 gate_p drain_p pfet_01v8_lvt w=4 l=0.35
 Xg31 gate_p drain_p pfet_01v8_lvt w=4 l=0.5
 Xg32 gate_p drain_p pfet_01v8_lvt w=4 l=1
+Xg33 gate_n drain_n nfet_01v8_lvt w=0.42 l=0.35
+Xg34 gate_n drain_n nfet_01v8_lvt w=1 l=0.35
+Xg35 gate_n drain_n nfet_01v8_lvt w=2 l=0.35
+Xg36 gate_n drain_n nfet_01v8_lvt w=4 l=0.35
+Xg37 gate_n drain_n nfet_01v8_lvt w=8 l=0.35
 
 .control
 set num_threads=1
@@ -88,10 +93,10 @@ set temperature = 27
 option temp=$temperature
 
 * Geometry lists
-set geometries = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 )
-set polarities = ( 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 )
-set widths = ( 0.42 0.42 0.42 0.42 1 1 1 1 2 2 2 2 4 4 4 4 8 8 8 8 0.42 0.42 0.42 1 1 1 2 2 2 4 4 4 )
-set lengths = ( 0.15 0.25 0.5 1 0.15 0.25 0.5 1 0.15 0.25 0.5 1 0.15 0.25 0.5 1 0.15 0.25 0.5 1 0.35 0.5 1 0.35 0.5 1 0.35 0.5 1 0.35 0.5 1 )
+set geometries = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 )
+set polarities = ( 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 1 1 1 1 1 )
+set widths = ( 0.42 0.42 0.42 0.42 1 1 1 1 2 2 2 2 4 4 4 4 8 8 8 8 0.42 0.42 0.42 1 1 1 2 2 2 4 4 4 0.42 1 2 4 8 )
+set lengths = ( 0.15 0.25 0.5 1 0.15 0.25 0.5 1 0.15 0.25 0.5 1 0.15 0.25 0.5 1 0.15 0.25 0.5 1 0.35 0.5 1 0.35 0.5 1 0.35 0.5 1 0.35 0.5 1 0.35 0.35 0.35 0.35 0.35 )
 set gate_sweep = ( 0.20 0.25 0.30 0.35 0.40 0.45 0.50 0.55 0.60 0.65 0.70 0.75 0.80 0.90 1.00 1.10 1.20 )
 
 * Small-signal frequencies

@@ -61,6 +61,11 @@ Xg29 gate_p drain_p pfet_01v8_lvt_pair w=2 l=1
 Xg30 gate_p drain_p pfet_01v8_lvt_pair w=4 l=0.35
 Xg31 gate_p drain_p pfet_01v8_lvt_pair w=4 l=0.5
 Xg32 gate_p drain_p pfet_01v8_lvt_pair w=4 l=1
+Xg33 gate_n drain_n nfet_01v8_lvt_pair w=0.42 l=0.35
+Xg34 gate_n drain_n nfet_01v8_lvt_pair w=1 l=0.35
+Xg35 gate_n drain_n nfet_01v8_lvt_pair w=2 l=0.35
+Xg36 gate_n drain_n nfet_01v8_lvt_pair w=4 l=0.35
+Xg37 gate_n drain_n nfet_01v8_lvt_pair w=8 l=0.35
 
 .control
 set num_threads=1
@@ -68,13 +73,13 @@ set corner = tt
 set temperature = 27
 
 * Geometry lists
-set geometries = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 )
-set polarities = ( 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 )
-set widths = ( 0.42 0.42 0.42 0.42 1 1 1 1 2 2 2 2 4 4 4 4 8 8 8 8 0.42 0.42 0.42 1 1 1 2 2 2 4 4 4 )
-set lengths = ( 0.15 0.25 0.5 1 0.15 0.25 0.5 1 0.15 0.25 0.5 1 0.15 0.25 0.5 1 0.15 0.25 0.5 1 0.35 0.5 1 0.35 0.5 1 0.35 0.5 1 0.35 0.5 1 )
+set geometries = ( 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 )
+set polarities = ( 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 -1 1 1 1 1 1 )
+set widths = ( 0.42 0.42 0.42 0.42 1 1 1 1 2 2 2 2 4 4 4 4 8 8 8 8 0.42 0.42 0.42 1 1 1 2 2 2 4 4 4 0.42 1 2 4 8 )
+set lengths = ( 0.15 0.25 0.5 1 0.15 0.25 0.5 1 0.15 0.25 0.5 1 0.15 0.25 0.5 1 0.15 0.25 0.5 1 0.35 0.5 1 0.35 0.5 1 0.35 0.5 1 0.35 0.5 1 0.35 0.35 0.35 0.35 0.35 )
 
 * Sums over the samples, one slot per geometry counted from 1
-let count = 33
+let count = 38
 let dvth_sum = vector(count)*0
 let dvth_squares = vector(count)*0
 let did_sum = vector(count)*0

@@ -32,7 +32,7 @@ Each line is `corner part conditions quantity value`, with values in SI units an
 | `vtp`, `t_fall`, `fell`, `a_peak`, `i_tail`, `gm_id`, `gamma`, `c_node`, `gain`, `common_edge`, `common_end`, `q_vdd`, `q_clk` | stage | steady state, last two compares |
 | `common_idle`, `gmin_idle`, `t_fall_idle`, `fell_idle` | stage | settled reset and the first compare after it |
 
-The nfet grid is w in {0.42, 1, 2, 4, 8} by l in {0.15, 0.25, 0.5, 1} µm and the pfet grid is w in {0.42, 1, 2, 4} by l in {0.35, 0.5, 1} µm, both whole at every corner and in mismatch. The stage grid takes each input device as fingers 3 µm wide, eight of 0.5 µm, four of 0.5 µm or eight of 0.25 µm, with `ctail` in {64, 96, 128} µm², `cnode` in {0, 25, 50, 100} fF and `switch` in {8, 12, 16} µm, which is 108 configurations per corner. Every stage row also carries `switch_l`, the tail switch length of 0.25 µm.
+The nfet grid is w in {0.42, 1, 2, 4, 8} by l in {0.15, 0.25, 0.35, 0.5, 1} µm and the pfet grid is w in {0.42, 1, 2, 4} by l in {0.35, 0.5, 1} µm, both whole at every corner and in mismatch. The stage grid takes each input device as fingers 3 µm wide, eight of 0.5 µm, four of 0.5 µm or eight of 0.25 µm, with `ctail` in {64, 96, 128} µm², `cnode` in {0, 25, 50, 100} fF and `switch` in {8, 12, 16} µm, which is 108 configurations per corner. Every stage row also carries `switch_l`, the tail switch length of 0.25 µm.
 
 ## Devices
 
