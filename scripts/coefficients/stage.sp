@@ -261,6 +261,9 @@ foreach ctail $capacitors
     let common_end_sum = 0
     let difference_first = 0
     let difference_second = 0
+    let late_first = vector(6)*0
+    let late_second = vector(6)*0
+    let node_late = vector(6)*0
     let fell = 0
     let index = 0
     foreach start $last_edges
@@ -337,6 +340,24 @@ foreach ctail $capacitors
         let difference_second = difference
       end
 
+      * Difference and falling node at 0.1 ns to 0.6 ns after the fall
+      let point = 0
+      while point lt 6
+        let late_time = cross + (point + 1)*0.1n
+        if late_time gt end_time
+          let late_time = end_time
+        end
+        meas tran late_difference find ab at=$&late_time
+        meas tran late_node find side_node at=$&late_time
+        if index eq 1
+          let late_first[point] = late_difference
+        else
+          let late_second[point] = late_difference
+        end
+        let node_late[point] = node_late[point] + late_node/2
+        let point = point + 1
+      end
+
       * Trajectory points of the first compare for gamma
       if index eq 1
         let point = 0
@@ -381,6 +402,15 @@ foreach ctail $capacitors
     echo "row $label gm_id $&gm_id"
     echo "row $label c_node $&c_node"
     echo "row $label gain $&gain"
+    let point = 0
+    while point lt 6
+      let late_gain = (late_first[point] - late_second[point])/(2*dvin)
+      let late_node_value = node_late[point]
+      let after = (point + 1)*0.1
+      echo "row $label,after=$&after gain_after $&late_gain"
+      echo "row $label,after=$&after a_after $&late_node_value"
+      let point = point + 1
+    end
     echo "row $label common_edge $&common_edge"
     echo "row $label common_end $&common_end"
     echo "row $label q_vdd $&q_vdd"

@@ -74,6 +74,7 @@ All inputs sit at 0.84 V, and vinp − vinn alternates between +1 mV and −1 mV
 | `gamma` | `.noise` of one input finger forced to the falling side's drain and common-source voltages, with the body on vss, at three points of the fall, weighted by the current there |
 | `c_node` | channel charge of the two devices from the peak to the crossing, divided by the node's fall over that time |
 | `gain` | (dAB(+1 mV) − dAB(−1 mV)) / 2 mV with dAB = a − b at the crossing, negative because `a` falls first |
+| `gain_after`, `a_after` | the same gain, and the falling node, 0.1 ns to 0.6 ns after the crossing (`after`), for the moment the latch fires |
 | `q_vdd`, `q_clk` | charge from vdd and charge flowing into the `clk` pin, per cycle over the last two cycles |
 | `common_idle`, `gmin_idle` | `.op` with `clk` low, gmin lowered a decade at a time from 1e-12 until no common source of the netlist moves by 1 mV, at most to 1e-20 |
 | `t_fall_idle`, `fell_idle` | the first compare from that operating point |
