@@ -19,6 +19,10 @@ pub enum Error {
     Gds { path: PathBuf, reason: String },
     /// An extracted netlist could not be read or lacks what was asked of it.
     Extracted { path: PathBuf, reason: String },
+    /// The sizing's coefficient table could not be read or lacks a row.
+    Coefficients { path: PathBuf, line: Option<usize>, reason: String },
+    /// The specification's limits file could not be read.
+    Specification { path: PathBuf, reason: String },
 }
 
 pub type Result<T> = std::result::Result<T, Error>;
@@ -51,6 +55,13 @@ impl fmt::Display for Error {
             Error::Io { path, source } => write!(f, "{}: {source}", path.display()),
             Error::Gds { path, reason } => write!(f, "GDS {}: {reason}", path.display()),
             Error::Extracted { path, reason } => write!(f, "extracted netlist {}: {reason}", path.display()),
+            Error::Coefficients { path, line: Some(line), reason } => {
+                write!(f, "coefficient table {} line {line}: {reason}", path.display())
+            }
+            Error::Coefficients { path, line: None, reason } => {
+                write!(f, "coefficient table {}: {reason}", path.display())
+            }
+            Error::Specification { path, reason } => write!(f, "specification {}: {reason}", path.display()),
         }
     }
 }

@@ -1,3 +1,4 @@
+pub mod blocks;
 pub mod cell;
 pub mod check;
 pub mod error;
@@ -5,6 +6,7 @@ pub mod geom;
 pub mod library;
 pub mod parasitics;
 pub mod prim;
+pub mod sizing;
 pub mod tech;
 pub mod write;
 

@@ -174,6 +174,28 @@ impl Sizes {
     }
 }
 
+/// Reads a parameter file of any shape, naming the file and the key path
+/// of whatever it cannot take.
+pub fn read<T: de::DeserializeOwned>(text: &str, path: &Path) -> Result<T> {
+    let value: toml::Value = text.parse().map_err(|error: toml::de::Error| Error::Invalid {
+        name: path.display().to_string(),
+        reason: error.message().to_string(),
+    })?;
+    serde_path_to_error::deserialize(value).map_err(|error| Error::Invalid {
+        name: format!("{} {}", path.display(), error.path()),
+        reason: error.inner().message().to_string(),
+    })
+}
+
+/// Reads a parameter file from disk.
+pub fn load<T: de::DeserializeOwned>(path: &Path) -> Result<T> {
+    let text = std::fs::read_to_string(path).map_err(|source| Error::Io {
+        path: path.to_path_buf(),
+        source,
+    })?;
+    read(&text, path)
+}
+
 /// Serde reports a missing key on the table that lacks it and names the key
 /// only in its message, in the fixed form "missing field `key`". We move the
 /// key onto the path so that the refusal names it like any other.

@@ -1,0 +1,3 @@
+pub mod comparator;
+
+pub use comparator::Comparator;

@@ -1,0 +1,10 @@
+pub mod model;
+pub mod report;
+pub mod search;
+pub mod spec;
+pub mod table;
+
+pub use report::report;
+pub use search::{search, Space};
+pub use spec::Specification;
+pub use table::Table;
