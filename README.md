@@ -23,7 +23,9 @@ The tools the project needs are on the design machine: `signoff` (the
 project's sign-off, which runs the kit's DRC in KLayout and Magic, extraction in
 Magic, LVS in netgen and the benches in ngspice), ngspice, the SKY130 kit under
 `$PDK_ROOT`, and a Rust toolchain. `cargo test` calls `signoff extract` and
-ngspice itself, to compare the wiring of the latch core's two halves. Only a last line of `SIGNOFF PASS` from
+ngspice itself, to compare the wiring of the latch core's two halves and to
+check the sizing's estimates against simulations of the comparator's
+schematic. Only a last line of `SIGNOFF PASS` from
 `signoff run` means signed off. `SIGNOFF OPEN` means that everything which
 failed is on the pending list, `signoff/pending`, which CI prints.
 
@@ -38,13 +40,28 @@ Their ports, sizes and sign-off figures are in `doc/library.md`.
 | guard ring | a closed p+ ring on the substrate or n+ ring in an n-well, contacted on every side | the tie to vss or vdd |
 | cross-coupled pair | the latch core, two inverters wired head to tail, nfets in a p+ ring and pfets in an n-well ring, mirror-symmetric about its vertical axis, with the tail on the nfet or the pfet sources | four devices |
 
+## Comparator sizing
+
+```
+column size comparator                      # the search, its choice and every row at every corner
+column size comparator --write params/comparator.toml
+column size comparator --evaluate FILE      # the estimates of a given sizing
+```
+
+The search reads the kit's coefficients from `scripts/coefficients/coefficients.txt`,
+its space from `params/sizing.toml` and the limits from
+`signoff/comparator.limits.toml`. It writes the chosen sizing to
+`params/comparator.toml`, from which `make` writes the comparator's schematic,
+`build/spice/comparator.spice`. The decks in `scripts/sizing` simulate that
+schematic, and `doc/sizing.md` gives the result.
+
 ## Repository
 
 | folder | contents |
 |---|---|
-| `src/` | the library (`tech`, `geom`, `cell`, `prim`, `write`, `library`, the layout checks in `check` and the extraction reader `parasitics`) and the `column` binary |
-| `params/` | the parameters of the library cells |
+| `src/` | the library (`tech`, `geom`, `cell`, `prim`, `blocks`, `sizing`, `write`, `library`, the layout checks in `check` and the extraction reader `parasitics`) and the `column` binary |
+| `params/` | the parameters of the library cells, the sizing's search space and the comparator's chosen sizing |
 | `signoff/` | `comparator.toml`, the specification copied from the lock, and `pending` |
 | `tests/` | Rust tests, with our own inputs in `tests/cases/` |
 | `doc/` | design notes and the review table |
-| `scripts/` | the sizing coefficient table with the decks that generate it (`scripts/coefficients`), and ngspice decks for design studies outside the sign-off |
+| `scripts/` | the sizing coefficient table with the decks that generate it (`scripts/coefficients`), the decks that simulate the comparator's schematic for the sizing (`scripts/sizing`), and ngspice decks for design studies outside the sign-off |
