@@ -122,9 +122,9 @@ fn leakage_agrees_with_an_operating_point_at_the_fast_hot_corner() {
     agree("static current", estimate.static_current, figures["static_na"] * 1e-9);
 }
 
-/// Fixed seeds of the offset comparison, enough for a sigma within about
-/// a quarter, which still tells a factor of two.
-const SEEDS: u32 = 12;
+/// Fixed seeds of the offset comparison. The samples have heavy tails, and
+/// twelve of them gave half the sigma of twenty.
+const SEEDS: u32 = 20;
 
 #[test]
 fn offset_agrees_with_fixed_seed_samples() {

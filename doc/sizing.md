@@ -108,4 +108,4 @@ For the thesis's latch polarity the sizing takes a pfet latch tail on `clkb`, wh
 
 The sizing reads every coefficient from the table: thresholds, the gate and drain capacitance, drain current, gm and gds along the gate bias, off and on currents per geometry, mismatch, and the input stage's transient rows (fall time, kicked peak, mean tail current, current-weighted gm/ID and γ, node capacitance, gain and the falling node up to 0.6 ns after the fall, charge from vdd and `clk`). Finger widths between the table's grid are interpolated per micrometre of width. Energy is booked part by part from charge. Leakage sums the devices that rest off across the supply in reset. Offset takes the input pairs at √2 times a pair's mismatch and every later pair as the current it adds against M5 and M8's difference current, over the first stage's gain when the latch starts to regenerate.
 
-The sizing tests (`tests/sizing.rs`) compare each estimate with a simulation of the chosen sizing at tt (leakage at ff_hot, offset over 12 seeds) and require the two within a factor of 1.5. In the run of this commit the ratios of estimate to simulation were 0.97 for the fall, 1.12 for the enable, 0.69 for t0, 0.86 for regeneration, 1.13 for the output stage, 0.96 for the whole delay, 0.89 for energy, 0.94 for noise and 0.77 for leakage.
+The sizing tests (`tests/sizing.rs`) compare each estimate with a simulation of the chosen sizing at tt (leakage at ff_hot, offset over seeds 1 to 20) and require the two within a factor of 1.5. In the run of this commit the ratios of estimate to simulation were 0.97 for the fall, 1.12 for the enable, 0.69 for t0, 0.86 for regeneration, 1.13 for the output stage, 0.96 for the whole delay, 0.89 for energy, 0.94 for noise, 0.77 for leakage and 0.80 for offset. A ratio between 0.75 and 1.33 lets that factor catch both a halving and a doubling of an estimate. Every comparison but t0 lies there. The t0 estimate reads 0.69 of the simulation, so a doubling of it would still pass.
