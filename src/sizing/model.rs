@@ -445,9 +445,8 @@ pub fn estimate(c: &Coefficients, sizing: &Comparator, stage: &Stage) -> Result<
 
     // Phase 3: t0 with the net current. M5 and M8 feed outputs that start
     // at VDD, so they work in triode with half the fall across them on average.
-    // A cannot fall below the common source, which bounds their gate drive.
-    // The stage's own time runs slower on our larger node by the ratio of
-    // their capacitances.
+    // Their gate drive is A at the enable, from the stage's rows, whose time
+    // runs slower on our larger node by the ratio of the capacitances.
     let stage_time = |t: f64| t * stage.c_node / node_load;
     let (_, node_at_enable) = stage.after(stage_time(enable), vdd - vtp);
     let vsg_second = vdd - node_at_enable;
