@@ -27,6 +27,14 @@ pub enum Error {
 
 pub type Result<T> = std::result::Result<T, Error>;
 
+/// The whole text of a file, or the file named in an I/O error.
+pub fn read_file(path: &std::path::Path) -> Result<String> {
+    std::fs::read_to_string(path).map_err(|source| Error::Io {
+        path: path.to_path_buf(),
+        source,
+    })
+}
+
 impl Error {
     pub fn parameter(name: impl Into<String>, value: impl fmt::Display, reason: impl Into<String>) -> Error {
         Error::Parameter {

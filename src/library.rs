@@ -6,7 +6,7 @@ use serde::de::{self, Unexpected};
 use serde::Deserialize;
 
 use crate::cell::Cell;
-use crate::error::{Error, Result};
+use crate::error::{read_file, Error, Result};
 use crate::geom::{nm_from_um, GRID};
 use crate::prim::{ringed_array, CrossCoupledPair, MosfetArray, TailSide};
 use crate::tech::{DeviceKind, Mosfet};
@@ -162,38 +162,51 @@ impl Sizes {
     /// The array of these sizes. `entry` is the path of the sizes in the file,
     /// so that a size outside the kit's bins is named by its key.
     fn array(&self, kind: DeviceKind, entry: &str) -> Result<MosfetArray> {
-        let mosfet = Mosfet::new(kind, self.width_um.0, self.length_um.0).map_err(|error| match error {
-            Error::Parameter { name, value, reason } => Error::Parameter {
-                name: format!("{entry}.{}", if name == "w" { "width_um" } else { "length_um" }),
-                value,
-                reason,
-            },
-            other => other,
-        })?;
-        MosfetArray::new(mosfet, self.fingers.0)
+        MosfetArray::new(finger(kind, self.width_um.0, self.length_um.0, entry)?, self.fingers.0)
     }
 }
 
-/// Reads a parameter file of any shape, naming the file and the key path
-/// of whatever it cannot take.
-pub fn read<T: de::DeserializeOwned>(text: &str, path: &Path) -> Result<T> {
+/// Reads a parameter file of any shape. A refusal names the key path, and
+/// the file too when `file` gives it.
+pub fn read<T: de::DeserializeOwned>(text: &str, file: Option<&Path>) -> Result<T> {
+    let within = |name: String| match file {
+        Some(path) => format!("{} {name}", path.display()),
+        None => name,
+    };
     let value: toml::Value = text.parse().map_err(|error: toml::de::Error| Error::Invalid {
-        name: path.display().to_string(),
+        name: within(String::from("file")),
         reason: error.message().to_string(),
     })?;
-    serde_path_to_error::deserialize(value).map_err(|error| Error::Invalid {
-        name: format!("{} {}", path.display(), error.path()),
-        reason: error.inner().message().to_string(),
+    serde_path_to_error::deserialize(value).map_err(|error| match refusal(error) {
+        Error::Parameter { name, value, reason } => Error::Parameter {
+            name: within(name),
+            value,
+            reason,
+        },
+        Error::Invalid { name, reason } => Error::Invalid {
+            name: within(name),
+            reason,
+        },
+        other => other,
     })
 }
 
 /// Reads a parameter file from disk.
 pub fn load<T: de::DeserializeOwned>(path: &Path) -> Result<T> {
-    let text = std::fs::read_to_string(path).map_err(|source| Error::Io {
-        path: path.to_path_buf(),
-        source,
-    })?;
-    read(&text, path)
+    read(&read_file(path)?, Some(path))
+}
+
+/// One finger of the kit's device, refused with the entry's own keys when
+/// it lies off the grid or outside the kit's bins.
+pub fn finger(kind: DeviceKind, width: i64, length: i64, entry: &str) -> Result<Mosfet> {
+    Mosfet::new(kind, width, length).map_err(|error| match error {
+        Error::Parameter { name, value, reason } => Error::Parameter {
+            name: format!("{entry}.{}", if name == "w" { "width_um" } else { "length_um" }),
+            value,
+            reason,
+        },
+        other => other,
+    })
 }
 
 /// Serde reports a missing key on the table that lacks it and names the key
@@ -213,12 +226,7 @@ fn refusal(error: serde_path_to_error::Error<toml::de::Error>) -> Error {
 
 impl Library {
     pub fn from_toml(text: &str) -> Result<Library> {
-        let table: toml::Table = text.parse().map_err(|error: toml::de::Error| Error::Invalid {
-            name: String::from("file"),
-            reason: error.message().to_string(),
-        })?;
-        let file: ParameterFile =
-            serde_path_to_error::deserialize(toml::Value::Table(table)).map_err(refusal)?;
+        let file: ParameterFile = read(text, None)?;
         let mut cells = Vec::new();
 
         for (i, entry) in file.mosfet_array.into_iter().enumerate() {
@@ -244,11 +252,7 @@ impl Library {
     }
 
     pub fn load(path: &Path) -> Result<Library> {
-        let text = std::fs::read_to_string(path).map_err(|source| Error::Io {
-            path: path.to_path_buf(),
-            source,
-        })?;
-        Library::from_toml(&text)
+        Library::from_toml(&read_file(path)?)
     }
 
     /// Every view of every cell, rendered but not yet written.

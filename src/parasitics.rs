@@ -1,7 +1,7 @@
 use std::collections::{BTreeMap, BTreeSet};
 use std::path::{Path, PathBuf};
 
-use crate::error::{Error, Result};
+use crate::error::{read_file, Error, Result};
 
 /// The wiring capacitors of an extracted netlist, as Magic writes them
 /// (`Cw3 q qb 1.20447e-15`), summed for each pair of nets.
@@ -72,10 +72,7 @@ impl Wiring {
     }
 
     pub fn load(path: &Path) -> Result<Wiring> {
-        let text = std::fs::read_to_string(path).map_err(|source| Error::Io {
-            path: path.to_path_buf(),
-            source,
-        })?;
+        let text = read_file(path)?;
         Wiring::parse(&text, path)
     }
 

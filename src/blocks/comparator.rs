@@ -40,14 +40,7 @@ impl Size {
         if self.fingers == 0 {
             return Err(Error::parameter(format!("{group}.fingers"), 0, "must be at least 1"));
         }
-        Mosfet::new(kind, width, length).map_err(|error| match error {
-            Error::Parameter { name, value, reason } => Error::Parameter {
-                name: format!("{group}.{}", if name == "w" { "width_um" } else { "length_um" }),
-                value,
-                reason,
-            },
-            other => other,
-        })
+        library::finger(kind, width, length, group)
     }
 
     /// Gate area of all fingers, in square micrometres.
@@ -120,7 +113,7 @@ struct File {
 
 impl Comparator {
     pub fn from_toml(text: &str, path: &Path) -> Result<Comparator> {
-        library::read::<File>(text, path).map(|file| file.comparator)
+        library::read::<File>(text, Some(path)).map(|file| file.comparator)
     }
 
     pub fn load(path: &Path) -> Result<Comparator> {

@@ -214,6 +214,7 @@ pub struct Stage {
     pub c_node: f64,
     pub common_end: f64,
     pub q_vdd: f64,
+    pub q_clk: f64,
     pub t_fall_idle: Option<f64>,
     /// The gain and the falling node at times past the fall, in seconds.
     pub late: Vec<(f64, f64, f64)>,
@@ -281,6 +282,7 @@ impl StageKey {
             c_node: get("c_node")?,
             common_end: get("common_end")?,
             q_vdd: get("q_vdd")?,
+            q_clk: get("q_clk")?,
             t_fall_idle: if fell { Some(get("t_fall_idle")?) } else { None },
             late,
         })
@@ -691,8 +693,6 @@ mod tests {
                 dvin: 1e-3,
                 cload: 10e-15,
             },
-            res: None,
-            cap: None,
         }
     }
 

@@ -361,13 +361,11 @@ pub fn joint_case(table: &Table, spec: &Specification, space: &Space) -> Result<
     let kt = 1.380_649e-23 * (hot.temp + 273.15);
     let mut rows = Vec::new();
     for stage in stages(table, spec) {
-        let given = stage.conditions();
-        let get = |quantity: &str| table.value(&hot.name, "stage", &given, quantity);
-        if get("fell")? < 0.5 {
+        let rows_here = stage.read(table, &hot.name)?;
+        if rows_here.t_fall.is_infinite() {
             continue;
         }
         let sizing = space.sizing(&stage, space.fixed.latch_tail.fingers, space.fixed.second_stage);
-        let rows_here = stage.read(table, &hot.name)?;
         let estimate = estimate(&Coefficients::new(table, hot), &sizing, &rows_here)?;
         let (gamma, gm_id) = (rows_here.gamma, rows_here.gm_id);
         rows.push(Joint {
@@ -377,7 +375,7 @@ pub fn joint_case(table: &Table, spec: &Specification, space: &Space) -> Result<
             c_node: estimate.node_load,
             swing: estimate.swing,
             noise: estimate.noise_stage,
-            energy: (get("q_vdd")? + get("q_clk")?) * hot.vdd,
+            energy: (rows_here.q_vdd + rows_here.q_clk) * hot.vdd,
             floor: 32.0 * kt * gamma * hot.vdd / (gm_id * limit * limit),
         });
     }

@@ -2,9 +2,11 @@ use std::path::{Path, PathBuf};
 
 use serde::Deserialize;
 
-use crate::error::{Error, Result};
+use crate::error::{read_file, Error, Result};
 
 /// One corner of the specification with the bench conditions it carries.
+/// Keys that the sizing does not use, such as the corner's res and cap, are
+/// left to signoff, which validates the whole file.
 #[derive(Debug, Clone, PartialEq, Deserialize)]
 pub struct Corner {
     pub name: String,
@@ -12,10 +14,6 @@ pub struct Corner {
     pub vdd: f64,
     pub temp: f64,
     pub params: Conditions,
-    #[serde(default)]
-    pub res: Option<String>,
-    #[serde(default)]
-    pub cap: Option<String>,
 }
 
 #[derive(Debug, Clone, PartialEq, Deserialize)]
@@ -26,36 +24,17 @@ pub struct Conditions {
     pub cload: f64,
 }
 
-/// One row of the specification: a figure with its bound.
+/// One row of the specification: a figure with its upper bound, if any.
 #[derive(Debug, Clone, PartialEq, Deserialize)]
 pub struct Row {
     pub name: String,
     pub figure: String,
     #[serde(default)]
     pub max: Option<f64>,
-    #[serde(default)]
-    pub min: Option<f64>,
-    #[serde(default)]
-    pub stretch: bool,
-    #[serde(default)]
-    pub unit: Option<String>,
-    #[serde(default)]
-    pub samples: Option<u32>,
-    #[serde(default)]
-    pub statistic: Option<String>,
-    #[serde(default)]
-    pub corners: Option<Vec<String>>,
-    #[serde(default)]
-    pub about: Option<String>,
 }
 
 #[derive(Deserialize)]
-#[serde(deny_unknown_fields)]
 struct File {
-    #[allow(dead_code)]
-    kind: String,
-    #[allow(dead_code)]
-    kit: String,
     #[serde(rename = "corner")]
     corners: Vec<Corner>,
     #[serde(rename = "spec")]
@@ -88,10 +67,7 @@ impl Specification {
     }
 
     pub fn load(path: &Path) -> Result<Specification> {
-        let text = std::fs::read_to_string(path).map_err(|source| Error::Io {
-            path: path.to_path_buf(),
-            source,
-        })?;
+        let text = read_file(path)?;
         Specification::parse(&text, path)
     }
 

@@ -1,7 +1,7 @@
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
-use crate::error::{Error, Result};
+use crate::error::{read_file, Error, Result};
 
 /// Conditions closer than this are the same bias or geometry. The table
 /// prints them as short decimals, so any real difference is far larger.
@@ -109,10 +109,7 @@ impl Table {
     }
 
     pub fn load(path: &Path) -> Result<Table> {
-        let text = std::fs::read_to_string(path).map_err(|source| Error::Io {
-            path: path.to_path_buf(),
-            source,
-        })?;
+        let text = read_file(path)?;
         Table::parse(&text, path)
     }
 
