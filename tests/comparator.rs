@@ -79,6 +79,22 @@ fn input_devices_discharge_the_node_their_sign_calls_for() {
 }
 
 #[test]
+fn charge_sharing_switch_is_an_nfet_on_clkb() {
+    // At the start of reset one latch output is still low, where an nfet with clkb high conducts.
+    let text = netlist();
+    let switches: Vec<&str> = text.lines().filter(|l| l.starts_with("XMC_")).collect();
+    assert!(!switches.is_empty());
+    for line in switches {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        assert_eq!(words[2], "clkb", "{line}");
+        assert_eq!(words[5], "sky130_fd_pr__nfet_01v8_lvt", "{line}");
+        let mut ends = [words[1], words[3]];
+        ends.sort();
+        assert_eq!(ends, ["latchn", "latchp"], "{line}");
+    }
+}
+
+#[test]
 fn a_latch_tail_that_cannot_be_halved_is_refused() {
     let base = "latch_tail = { width_um = 1.0, length_um = 0.15, fingers = 2 }";
     for fingers in [1, 3] {
