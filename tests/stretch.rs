@@ -99,6 +99,31 @@ fn kickback_bench_prints_no_figure_for_wrong_decisions() {
 }
 
 #[test]
+fn kickback_bench_holds_the_other_pin_above_80_percent_of_vdd() {
+    let shallow = run("kickback_shallow_dip", KICKBACK, &standin(&[("glitch", 0.19)]));
+    assert!(shallow.figures.contains_key("kickback_mv"), "{}", shallow.log);
+    let deep = run("kickback_deep_dip", KICKBACK, &standin(&[("glitch", 0.21)]));
+    printed_none(&deep, &["kickback_mv", "signal_kickback_mv", "reference_kickback_mv"]);
+}
+
+#[test]
+fn kickback_bench_needs_the_pin_to_fall_before_clk_falls() {
+    // The compare lasts half a period less half an edge, 1.975 ns at 250 MHz.
+    let inside = run(
+        "kickback_inside",
+        KICKBACK,
+        &standin(&[("positive_delay", 1.965e-9), ("negative_delay", 1.965e-9)]),
+    );
+    assert!(inside.figures.contains_key("kickback_mv"), "{}", inside.log);
+    let late = run(
+        "kickback_late",
+        KICKBACK,
+        &standin(&[("positive_delay", 1.985e-9), ("negative_delay", 1.985e-9)]),
+    );
+    printed_none(&late, &["kickback_mv", "signal_kickback_mv", "reference_kickback_mv"]);
+}
+
+#[test]
 fn kickback_bench_fails_without_the_comparator() {
     let run = run("kickback_no_cell", KICKBACK, "* no comparator here\n");
     printed_none(&run, &["kickback_mv", "signal_kickback_mv", "reference_kickback_mv"]);
@@ -174,6 +199,15 @@ fn cmr_bench_says_when_decisions_hold_to_both_ends() {
     close("vcm_max_v", run.figure("vcm_max_v"), 1.2, 1e-9);
     assert!(run.log.contains("hold down to vss"), "{}", run.log);
     assert!(run.log.contains("hold up to vdd"), "{}", run.log);
+}
+
+#[test]
+fn cmr_bench_holds_the_other_pin_above_80_percent_of_vdd() {
+    let shallow = run("cmr_shallow_dip", CMR, &standin(&[("glitch", 0.19)]));
+    close("vcm_min_v", shallow.figure("vcm_min_v"), 0.0, 1e-9);
+    close("vcm_max_v", shallow.figure("vcm_max_v"), 1.2, 1e-9);
+    let deep = run("cmr_deep_dip", CMR, &standin(&[("glitch", 0.21)]));
+    printed_none(&deep, &["vcm_min_v", "vcm_max_v"]);
 }
 
 #[test]

@@ -3,11 +3,12 @@
 * and the pin that the sign calls for falls through VDD/2 a set delay after clk
 * rises through VDD/2, positive_delay for outn and negative_delay for outp.
 * Outside a window of input common mode the wrong pin falls, and outside a
-* second window both delays are slow_delay. Each clock edge drives a current
-* of a set gain times the clock's slope into vinp and vrefn.
+* second window both delays are slow_delay. The other pin dips by a set
+* fraction of VDD while clk is high. Each clock edge drives a current of a set
+* gain times the clock's slope into vinp and vrefn.
 
 .param right_low=-1 right_high=2 fast_low=-1 fast_high=2 positive_delay=1n negative_delay=1n slow_delay=1n
-.param signal_kick=0 reference_kick=0 input_capacitance=10f
+.param glitch=0 signal_kick=0 reference_kick=0 input_capacitance=10f
 
 .subckt comparator vinp vinn vrefp vrefn clk outp outn vdd vss
 Cinp vinp vss {input_capacitance}
@@ -39,6 +40,6 @@ Brampn vss rampn I = v(clk) > v(vdd)/2 ? (v(held) > 0.5 ? 0.5p / (v(fast) > 0.5 
 Brampp vss rampp I = v(clk) > v(vdd)/2 ? (v(held) < 0.5 ? 0.5p / (v(fast) > 0.5 ? negative_delay : slow_delay) : 0) : -1e-2 * v(rampp)
 
 * Pins
-Boutn outn vss V = v(vdd) / (1 + exp(200 * (v(rampn) - 0.5)))
-Boutp outp vss V = v(vdd) / (1 + exp(200 * (v(rampp) - 0.5)))
+Boutn outn vss V = v(vdd) / (1 + exp(200 * (v(rampn) - 0.5))) - glitch * v(clk) * (1 - v(held))
+Boutp outp vss V = v(vdd) / (1 + exp(200 * (v(rampp) - 0.5))) - glitch * v(clk) * v(held)
 .ends
