@@ -23,6 +23,10 @@ pub enum Error {
     Coefficients { path: PathBuf, line: Option<usize>, reason: String },
     /// The specification's limits file could not be read.
     Specification { path: PathBuf, reason: String },
+    /// A counts file of the noise bench could not be read.
+    Counts { path: PathBuf, line: Option<usize>, reason: String },
+    /// The S-curve fit refused its counts or did not converge.
+    Fit { reason: String },
 }
 
 pub type Result<T> = std::result::Result<T, Error>;
@@ -70,6 +74,11 @@ impl fmt::Display for Error {
                 write!(f, "coefficient table {}: {reason}", path.display())
             }
             Error::Specification { path, reason } => write!(f, "specification {}: {reason}", path.display()),
+            Error::Counts { path, line: Some(line), reason } => {
+                write!(f, "counts file {} line {line}: {reason}", path.display())
+            }
+            Error::Counts { path, line: None, reason } => write!(f, "counts file {}: {reason}", path.display()),
+            Error::Fit { reason } => write!(f, "S-curve fit: {reason}"),
         }
     }
 }

@@ -4,6 +4,7 @@ pub mod check;
 pub mod error;
 pub mod geom;
 pub mod library;
+pub mod measure;
 pub mod parasitics;
 pub mod prim;
 pub mod sizing;

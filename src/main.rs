@@ -3,11 +3,16 @@ use std::process::ExitCode;
 
 use column::blocks::Comparator;
 use column::library::Library;
+use column::measure::scurve;
 use column::sizing::{self, Space, Specification, Table};
 use column::write::spice;
 
 const USAGE: &str = "usage: column build [--params FILE] [--comparator FILE] [--out DIR]
-       column size comparator [--table FILE] [--space FILE] [--spec FILE] [--write FILE | --evaluate FILE]";
+       column size comparator [--table FILE] [--space FILE] [--spec FILE] [--write FILE | --evaluate FILE]
+       column scurve [--counts FILE]";
+
+/// The file of S-curve counts that the noise bench writes in its run folder.
+const COUNTS: &str = "noise_counts.txt";
 
 /// Flag values of a command, each flag with its default.
 fn options(rest: &[String], defaults: &[(&str, &str)]) -> Result<Vec<PathBuf>, String> {
@@ -94,10 +99,34 @@ fn size(rest: &[String]) -> Result<(), String> {
     Ok(())
 }
 
+/// Fits the noise bench's counts and prints the input-referred noise and the trip point.
+fn scurve(rest: &[String]) -> Result<(), String> {
+    let values = options(rest, &[("--counts", "")])?;
+    let mut counts = values[0].clone();
+    if counts.as_os_str().is_empty() {
+        let folder = std::env::var_os("SIGNOFF_DIR").ok_or("SIGNOFF_DIR is not set and no --counts was given")?;
+        counts = PathBuf::from(folder).join(COUNTS);
+    }
+    let levels = scurve::load(&counts).map_err(|e| e.to_string())?;
+    let fit = scurve::fit(&levels).map_err(|e| format!("{}: {e}", counts.display()))?;
+    println!(
+        "S-curve of {} decided compares at {} levels in {}, standard errors {:.1} uV on the noise and {:.1} uV on the trip point",
+        fit.decided,
+        levels.len(),
+        counts.display(),
+        fit.sigma_error * 1e6,
+        fit.mean_error * 1e6
+    );
+    println!("noise_uv = {:.2}", fit.sigma * 1e6);
+    println!("trip_uv = {:.2}", fit.mean * 1e6);
+    Ok(())
+}
+
 fn run(args: &[String]) -> Result<(), String> {
     match args.split_first() {
         Some((command, rest)) if command == "build" => build(rest),
         Some((command, rest)) if command == "size" => size(rest),
+        Some((command, rest)) if command == "scurve" => scurve(rest),
         _ => Err(USAGE.to_string()),
     }
 }
