@@ -2,7 +2,7 @@ Comparator input-referred noise from an S-curve under white-noise sources sized 
 
 .param vref_diff=0 split=0
 .param edge=50p settle=4 step=40p
-.param spacing=0.4m compares=83 discard=2
+.param spread=0.75 compares=83 discard=2
 .param noise_m1=0 noise_m2=0 noise_m3=0 noise_m4=0
 .param period={1/fclk}
 
@@ -53,7 +53,7 @@ Inoise_m2 xdut.b xdut.common trrandom(2 {step} 0 {noise_m2} 0)
 Inoise_m4 xdut.b xdut.common trrandom(2 {step} 0 {noise_m4} 0)
 
 .csparam supply={vdd} vcm={vcm} split={split} vref_diff={vref_diff} period={period}
-.csparam edge={edge} settle={settle} step={step} spacing={spacing}
+.csparam edge={edge} settle={settle} step={step} spread={spread}
 .csparam compares={compares} discard={discard}
 
 .control
@@ -67,7 +67,8 @@ set counts = noise_counts.txt
 echo "# vin_v outn_fell outp_fell undecided" > $counts
 
 * Bias halfway from the clk edge to the latch tail enable, in the last of a few compares
-save all @m.xdut.xm1_1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xdut.xm1_1.msky130_fd_pr__nfet_01v8_lvt[id] @m.xdut.xm3_1.msky130_fd_pr__nfet_01v8_lvt[id]
+save all @m.xdut.xm1_1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xdut.xm1_1.msky130_fd_pr__nfet_01v8_lvt[id]
+save @m.xdut.xm3_1.msky130_fd_pr__nfet_01v8_lvt[gm] @m.xdut.xm3_1.msky130_fd_pr__nfet_01v8_lvt[id]
 let t_stop = settle * period
 tran 2p $&t_stop 0 5p
 let t_before = period/2 + (settle - 1) * period - edge
@@ -79,16 +80,15 @@ meas tran b_mid find v(xdut.b) at=$&t_mid
 meas tran common_mid find v(xdut.common) at=$&t_mid
 meas tran tailcap_mid find v(xdut.tailcap) at=$&t_mid
 
-* Factors of the hand formula, from the kicked peak of A to the tail enable
+* Factors of the hand formula for A's two devices, from the kicked peak of A to the tail enable
 * The charge is that of one finger of M1 and M3 times the finger count, which the .noise run gives.
-let gm_m1 = @m.xdut.xm1_1.msky130_fd_pr__nfet_01v8_lvt[gm]
-let id_m1 = @m.xdut.xm1_1.msky130_fd_pr__nfet_01v8_lvt[id]
-meas tran gm_area integ gm_m1 from=$&t_edge to=$&t_enable
-meas tran id_area integ id_m1 from=$&t_edge to=$&t_enable
+let gm_pair = @m.xdut.xm1_1.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xm3_1.msky130_fd_pr__nfet_01v8_lvt[gm]
+let id_pair = @m.xdut.xm1_1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xm3_1.msky130_fd_pr__nfet_01v8_lvt[id]
+meas tran gm_area integ gm_pair from=$&t_edge to=$&t_enable
+meas tran id_area integ id_pair from=$&t_edge to=$&t_enable
 meas tran a_peak max v(xdut.a) from=$&t_edge to=$&t_enable
 meas tran t_peak max_at v(xdut.a) from=$&t_edge to=$&t_enable
 meas tran a_enable find v(xdut.a) at=$&t_enable
-let id_pair = @m.xdut.xm1_1.msky130_fd_pr__nfet_01v8_lvt[id] + @m.xdut.xm3_1.msky130_fd_pr__nfet_01v8_lvt[id]
 meas tran finger_charge integ id_pair from=$&t_peak to=$&t_enable
 let mid_ns = (t_mid - t_edge) * 1e9
 let enable_ns = (t_enable - t_edge) * 1e9
@@ -116,7 +116,7 @@ alter rforce_common = 1e-3
 alter rforce_tailcap = 1e-3
 alter @vclk[pulse] = [ $&supply $&supply 1 1n 1n 1n 2 ]
 op
-let gm_finger = @m.xdut.xm1_1.msky130_fd_pr__nfet_01v8_lvt[gm]
+let gm_finger = @m.xdut.xm1_1.msky130_fd_pr__nfet_01v8_lvt[gm] + @m.xdut.xm3_1.msky130_fd_pr__nfet_01v8_lvt[gm]
 let kelvin = v(kelvin)
 set gm_finger = "$&gm_finger"
 set kelvin = "$&kelvin"
@@ -169,9 +169,15 @@ if usable
   let rms_m2 = sqrt(density_m2 / (2 * step))
   let rms_m3 = sqrt(density_m3 / (2 * step))
   let rms_m4 = sqrt(density_m4 / (2 * step))
-  let gamma = $finger_m1 / (4 * boltzmann * $kelvin * $gm_finger)
+  let gamma = ($finger_m1 + $finger_m3) / (4 * boltzmann * $kelvin * $gm_finger)
   let node_c = fingers * $finger_charge / $swing
   let node_c_ff = node_c * 1e15
+
+  * Hand formula, which also spaces the S-curve's levels
+  let formula = sqrt(16 * boltzmann * $kelvin * gamma / ($gm_id * node_c * $swing))
+  let formula_uv = formula * 1e6
+  let spacing = spread * formula
+  set spacing = "$&spacing"
   echo mid_ns = $mid_ns
   echo enable_ns = $enable_ns
   echo a_mid_v = $a_mid
@@ -181,6 +187,7 @@ if usable
   echo gm_id_input = $gm_id
   echo gamma_input = $&gamma
   echo node_c_ff = $&node_c_ff
+  echo formula_uv = $&formula_uv
   echo input_fingers = $&fingers
   echo source m1 density $&density_m1 rms $&rms_m1
   echo source m2 density $&density_m2 rms $&rms_m2
@@ -202,7 +209,7 @@ if usable
   * high or both low as undecided. The first compares after the op are not counted.
   set written = 0
   foreach level -2.5 -1.5 -0.5 0.5 1.5 2.5
-    let vin = $level * spacing
+    let vin = $level * $spacing
     set vin_value = "$&vin"
     let vinp_value = vcm + split/2 + (vref_diff + vin)/2
     let vinn_value = vcm + split/2 - (vref_diff + vin)/2

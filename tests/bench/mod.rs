@@ -40,6 +40,8 @@ pub struct Bench {
     pub corner: String,
     pub params: Vec<(String, f64)>,
     pub mismatch_seed: Option<u32>,
+    /// The seed of a run without mismatch, such as the noise bench's sources.
+    pub seed: Option<u32>,
 }
 
 impl Bench {
@@ -49,6 +51,7 @@ impl Bench {
             corner: corner.to_string(),
             params: Vec::new(),
             mismatch_seed: None,
+            seed: None,
         }
     }
 
@@ -59,6 +62,11 @@ impl Bench {
 
     pub fn mismatch(mut self, seed: u32) -> Bench {
         self.mismatch_seed = Some(seed);
+        self
+    }
+
+    pub fn seed(mut self, seed: u32) -> Bench {
+        self.seed = Some(seed);
         self
     }
 
@@ -135,7 +143,7 @@ impl Bench {
         let mut text = String::new();
         writeln!(text, "{title}").unwrap();
         writeln!(text, ".lib {root}/sky130A/libs.tech/combined/sky130.lib.spice {section}").unwrap();
-        writeln!(text, ".option seed={}", self.mismatch_seed.unwrap_or(1)).unwrap();
+        writeln!(text, ".option seed={}", self.mismatch_seed.or(self.seed).unwrap_or(1)).unwrap();
         writeln!(text, ".temp {}", corner.temp).unwrap();
         text.push_str(&params);
         writeln!(text, ".include cells.spice").unwrap();
