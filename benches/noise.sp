@@ -93,6 +93,8 @@ meas tran finger_charge integ id_pair from=$&t_peak to=$&t_enable
 let mid_ns = (t_mid - t_edge) * 1e9
 let enable_ns = (t_enable - t_edge) * 1e9
 let gm_id = gm_area / id_area
+let gm_mean = gm_area / (t_enable - t_edge)
+set gm_mean = "$&gm_mean"
 let swing = a_peak - a_enable
 set mid_ns = "$&mid_ns"
 set enable_ns = "$&enable_ns"
@@ -173,6 +175,11 @@ if usable
   let node_c = fingers * $finger_charge / $swing
   let node_c_ff = node_c * 1e15
 
+  * The sources hold the density of the forced bias through the whole
+  * integration, so they scale the noise charge by the pair's gm there over
+  * its mean from the edge to the enable, which the hand formula does not.
+  let gm_ratio = $gm_finger / $gm_mean
+
   * Hand formula, which also spaces the S-curve's levels
   let formula = sqrt(16 * boltzmann * $kelvin * gamma / ($gm_id * node_c * $swing))
   let formula_uv = formula * 1e6
@@ -188,6 +195,7 @@ if usable
   echo gamma_input = $&gamma
   echo node_c_ff = $&node_c_ff
   echo formula_uv = $&formula_uv
+  echo gm_mid_over_mean = $&gm_ratio
   echo input_fingers = $&fingers
   echo source m1 density $&density_m1 rms $&rms_m1
   echo source m2 density $&density_m2 rms $&rms_m2
