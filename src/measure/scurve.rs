@@ -5,12 +5,15 @@ use crate::error::{read_file, Error, Result};
 /// The largest share of undecided compares that a fit accepts.
 pub const MAX_UNDECIDED_SHARE: f64 = 0.01;
 
+/// The largest standard error of sigma that a fit accepts, over sigma.
+pub const MAX_RELATIVE_ERROR: f64 = 0.5;
+
 /// Newton steps before a fit that has not settled is refused.
 const MAX_ITERATIONS: usize = 100;
 
 /// The fit has settled when a step moves the trip point and sigma by less than
 /// this fraction of sigma.
-const TOLERANCE: f64 = 1e-9;
+const TOLERANCE: f64 = 1e-6;
 
 /// The counts of one input level.
 #[derive(Debug, Clone, PartialEq)]
@@ -192,24 +195,25 @@ pub fn fit(levels: &[Level]) -> Result<Fit> {
         let da = (i11 * g0 - i01 * g1) / determinant;
         let db = (i00 * g1 - i01 * g0) / determinant;
         let (mean_before, sigma_before) = (-a / b, 1.0 / b);
-        a += da;
-        b += db;
-        if !(a.is_finite() && b.is_finite() && b > 0.0) {
-            break;
-        }
-        let (mean, sigma) = (-a / b, 1.0 / b);
-        let settled = (mean - mean_before).abs() < TOLERANCE * sigma && (sigma - sigma_before).abs() < TOLERANCE * sigma;
+        let (full_a, full_b) = (a + da, b + db);
+        let (mean, sigma) = (-full_a / full_b, 1.0 / full_b);
+        let settled = full_b > 0.0
+            && (mean - mean_before).abs() < TOLERANCE * sigma_before
+            && (sigma - sigma_before).abs() < TOLERANCE * sigma_before;
         if settled {
-            // A sigma far outside the span of the levels is no fit of these counts.
-            if sigma > span * 1e3 || sigma < span * 1e-6 {
-                break;
-            }
-
             // Standard errors through the delta method
             let (v00, v01, v11) = (i11 / determinant, -i01 / determinant, i00 / determinant);
-            let (ma, mb) = (-1.0 / b, a / (b * b));
+            let (ma, mb) = (-1.0 / full_b, full_a / (full_b * full_b));
             let mean_error = (ma * ma * v00 + 2.0 * ma * mb * v01 + mb * mb * v11).sqrt();
-            let sigma_error = v11.sqrt() / (b * b);
+            let sigma_error = v11.sqrt() / (full_b * full_b);
+            if !(sigma_error <= MAX_RELATIVE_ERROR * sigma) {
+                return Err(refused(format!(
+                    "sigma {:.1} uV has a standard error of {:.1} uV, more than {:.0} % of it, so the counts do not determine it",
+                    sigma * 1e6,
+                    sigma_error * 1e6,
+                    100.0 * MAX_RELATIVE_ERROR
+                )));
+            }
             return Ok(Fit {
                 mean,
                 sigma,
@@ -218,10 +222,38 @@ pub fn fit(levels: &[Level]) -> Result<Fit> {
                 decided,
             });
         }
+
+        // Halve the step until it keeps sigma positive and does not lower the likelihood.
+        let before = likelihood(&sorted, a, b);
+        let mut scale = 1.0;
+        loop {
+            let (next_a, next_b) = (a + scale * da, b + scale * db);
+            // Near the optimum the likelihood is flat to its rounding.
+            if next_b > 0.0 && likelihood(&sorted, next_a, next_b) >= before - 1e-12 * (1.0 + before.abs()) {
+                a = next_a;
+                b = next_b;
+                break;
+            }
+            scale /= 2.0;
+            if scale < 1e-6 {
+                return Err(refused("every step lowers the likelihood, so the fit does not converge".into()));
+            }
+        }
     }
     Err(refused(format!(
         "the fit did not converge within {MAX_ITERATIONS} steps; the counts may step from all zeros to all ones between two levels"
     )))
+}
+
+/// Log-likelihood of the counts on the probit line a + b vin.
+fn likelihood(levels: &[Level], a: f64, b: f64) -> f64 {
+    levels
+        .iter()
+        .map(|level| {
+            let z = a + b * level.vin;
+            level.ones as f64 * phi(z).ln() + level.zeros as f64 * phi(-z).ln()
+        })
+        .sum()
 }
 
 /// Standard normal density.
@@ -238,7 +270,9 @@ fn phi(z: f64) -> f64 {
 /// with a relative error near 1e-15 over the whole line.
 fn erfc(x: f64) -> f64 {
     let ax = x.abs();
-    let value = if ax < 0.5 {
+
+    // Near zero the series is for erf itself, so both signs are taken from it.
+    if ax < 0.5 {
         let t = ax * ax;
         let top = (((0.185777706184603153 * t + 3.16112374387056560) * t + 113.864154151050156) * t
             + 377.485237685302021)
@@ -246,8 +280,10 @@ fn erfc(x: f64) -> f64 {
             + 3209.37758913846947;
         let bottom =
             (((t + 23.6012909523441209) * t + 244.024637934444173) * t + 1282.61652607737228) * t + 2844.23683343917062;
-        return if x >= 0.0 { 1.0 - ax * top / bottom } else { 1.0 + ax * top / bottom };
-    } else if ax < 4.0 {
+        return 1.0 - x * top / bottom;
+    }
+
+    let tail = if ax < 4.0 {
         let top = (((((((2.15311535474403846e-8 * ax + 0.564188496988670089) * ax + 8.88314979438837594) * ax
             + 66.1191906371416295)
             * ax
@@ -283,13 +319,12 @@ fn erfc(x: f64) -> f64 {
             + 0.0605183413124413191)
             * t
             + 0.00233520497626869185;
-        let r = (1.0 / std::f64::consts::PI.sqrt() - t * top / bottom) / ax;
-        (-ax * ax).exp() * r
+        (-ax * ax).exp() * (1.0 / std::f64::consts::PI.sqrt() - t * top / bottom) / ax
     };
     if x >= 0.0 {
-        value
+        tail
     } else {
-        2.0 - value
+        2.0 - tail
     }
 }
 
@@ -441,6 +476,25 @@ mod tests {
             })
             .collect();
         assert!(refusal(&levels).contains("converge"), "{}", refusal(&levels));
+    }
+
+    #[test]
+    fn counts_that_leave_sigma_undetermined_are_refused() {
+        // Two levels at -1 and +1 sigma: the standard error of sigma falls
+        // as one over the root of the compares per level.
+        let pair = |compares: u64| synthetic(0.0, 400e-6, &[-400e-6, 400e-6], compares);
+        let ratio = |compares: u64| {
+            let fit = fit(&pair(compares)).unwrap();
+            fit.sigma_error / fit.sigma
+        };
+        assert!(ratio(100) < MAX_RELATIVE_ERROR, "{}", ratio(100));
+        let mut compares = 100;
+        while fit(&pair(compares)).is_ok() {
+            compares -= 1;
+        }
+        let error = refusal(&pair(compares));
+        assert!(error.contains("do not determine"), "{error}");
+        assert!(ratio(compares + 1) <= MAX_RELATIVE_ERROR, "{}", ratio(compares + 1));
     }
 
     #[test]

@@ -55,11 +55,22 @@ its space from `params/sizing.toml` and the limits from
 `build/spice/comparator.spice`. The decks in `scripts/sizing` simulate that
 schematic, and `doc/sizing.md` gives the result.
 
+## Noise bench
+
+`benches/noise.sp` counts decisions at six small inputs under white-noise
+sources on the input devices, and `column scurve` fits a Gaussian to the
+counts in the run folder and prints `noise_uv`. `doc/noise.md` describes both.
+
+```
+signoff sim signoff/comparator.toml noise --schematic --corner tt
+column scurve --counts FILE                 # the fit of one counts file
+```
+
 ## Repository
 
 | folder | contents |
 |---|---|
-| `src/` | the library (`tech`, `geom`, `cell`, `prim`, `blocks`, `sizing`, `write`, `library`, the layout checks in `check` and the extraction reader `parasitics`) and the `column` binary |
+| `src/` | the library (`tech`, `geom`, `cell`, `prim`, `blocks`, `sizing`, `write`, `library`, the layout checks in `check`, the extraction reader `parasitics` and the S-curve fit in `measure`) and the `column` binary |
 | `params/` | the parameters of the library cells, the sizing's search space and the comparator's chosen sizing |
 | `signoff/` | `comparator.toml`, the specification copied from the lock, and `pending` |
 | `tests/` | Rust tests, with our own inputs in `tests/cases/` |
