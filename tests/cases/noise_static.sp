@@ -2,7 +2,7 @@ Static noise case: one input finger at the mid-integration bias into a load, its
 
 * Bias of M1 halfway through the integration at tt, from the noise bench's run
 .param gate=0.84 source=0.1693 drain=0.8546
-.param rload=10k cload=30f step=40p span=2u settle=20n
+.param rload=10k capacitance=30f step=40p span=2u settle=20n
 .param noise_finger=0 supply_load=0.8546
 
 * One finger of M1, every terminal forced, for the .noise sizing
@@ -20,7 +20,7 @@ Vsource source 0 {source}
 Xload load gate source 0 sky130_fd_pr__nfet_01v8_lvt w=3 l=0.5 ad=0.855 as=0.855 pd=6.57 ps=6.57
 Rload load supply {rload} noisy=0
 Vsupply supply 0 {supply_load}
-Cload load 0 {cload}
+Cload load 0 {capacitance}
 Inoise load source trrandom(2 {step} 0 {noise_finger} 0)
 
 .csparam step={step} span={span} settle={settle} rload={rload} drain={drain}
@@ -60,10 +60,11 @@ alterparam noise_finger = $rms
 alterparam supply_load = $supply_value
 reset
 let t_stop = settle + span
-tran $&step $&t_stop 0 $&step
-meas tran level avg v(load) from=$&settle to=$&t_stop
+set t_stop = "$&t_stop"
+tran $&step $t_stop 0 $&step
+meas tran level avg v(load) from=$&settle to=$t_stop
 let deviation = (v(load) - level)^2
-meas tran power integ deviation from=$&settle to=$&t_stop
+meas tran power integ deviation from=$&settle to=$t_stop
 let transient = sqrt(power / span)
 echo transient_v = $&transient
 let ratio = transient / $dot_noise
