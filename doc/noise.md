@@ -25,7 +25,7 @@ The reset of step 5 keeps the run's mismatch, as signoff states, and trrandom fo
 
 The levels sit at ±0.5, ±1.5 and ±2.5 spacings about `vref_diff`, and the spacing is 0.75 times the hand formula's σ of the same run. A fixed spacing of 0.4 mV left only one level inside the transition at ss_cold at the range end, where the fit could not converge. The signal pair is vinp, vinn = vcm + split/2 ± (vref_diff + vin)/2 and the reference pair vrefp, vrefn = vcm − split/2 ± vref_diff/2.
 
-The 40 ps step is a compromise with run time. Every sample change is a breakpoint, after which ngspice takes about four steps, so the cost of a compare grows as the step shrinks. At 10 ps a compare took about 1.2 s and 1,000 of them would have taken 20 minutes. At 40 ps the integration from the kicked peak of A to the tail enable holds 6 to 11 samples.
+The 40 ps step is a compromise with run time. Every sample change is a breakpoint, after which ngspice takes about four steps, so the cost of a compare grows as the step shrinks. At 10 ps a compare took about 1.2 s and 1,000 of them would have taken 20 minutes. At 40 ps the integration from the kicked peak of A to the tail enable holds 5.4 samples at ff_hot and 10.8 at ss_cold. A window of held samples that is not aligned with them loses about step/(3·window) of its variance, which is 6 % at ff_hot.
 
 ### Which devices carry sources
 
@@ -43,6 +43,22 @@ The bench writes `noise_counts.txt` in its run folder, one line per level, and c
 | `undecided` | compares where both pins stayed high or both fell |
 
 `column scurve` reads `$SIGNOFF_DIR/noise_counts.txt`, or the file given with `--counts`, and fits P(outn falls) = Φ((vin − μ)/σ) by maximum likelihood (`src/measure/scurve.rs`). It prints `noise_uv` (σ) and `trip_uv` (μ) with their standard errors. It exits non-zero and prints no figure when the file is missing, garbled or unfinished, when more than 1 % of the compares are undecided, when the lowest level does not give outn less than half the time or the highest more than half the time, when the fit does not converge, or when the standard error of σ exceeds half of σ.
+
+## Results on the schematic
+
+Each figure below comes from `signoff sim -j 1 --out build/noise_runs/CORNER signoff/comparator.toml noise --schematic --corner CORNER` on the schematic of commit 6a59d8b of the deck, with the fit of commit 67341c1. The formula column is the deck's own `formula_uv`, and the last column is the input pair's gm at the forced bias over its mean from the edge to the enable.
+
+| corner | noise_uv | standard error (µV) | trip_uv | formula (µV) | gm at the bias over its mean |
+|---|---|---|---|---|---|
+| tt | 378.3 | 27.8 | −9.1 | 366.1 | 1.19 |
+| ss_cold | 149.9 | 13.0 | −90.0 | 268.9 | 1.11 |
+| ss_hot | 345.9 | 26.8 | −103.2 | 477.3 | 1.22 |
+| ff_cold | 314.8 | 23.2 | −11.3 | 299.8 | 1.19 |
+| ff_hot | 669.0 | 52.3 | −13.5 | 513.8 | 1.27 |
+
+The row holds at four corners and misses at ff_hot, on the input stage's noise alone. The range-end row at tt read 424.7 µV at `vref_diff` = +0.2 V (trip −448.2 µV) and 447.8 µV at −0.2 V (trip +341.9 µV). The bench and the formula agree within 5 % at tt and ff_cold. At ss_cold and ss_hot the bench reads 0.56 and 0.72 times the formula, and at ff_hot 1.30 times, which the gm ratio of the last column does not explain. We have not found the cause.
+
+Each ngspice run took 157 s to 206 s on this machine while other work shared it, and `signoff sim` runs three of them at each corner given with `--corner`, the row's and the range-end row's two. At ss_cold, where the range-end row does not run in sign-off, the fit at `vref_diff` = +0.2 V failed. The trip point lay 1.7 spacings below zero there, σ was about half the formula's, and only one level fell inside the transition.
 
 ## Checks
 
