@@ -111,12 +111,12 @@ while searching
     end
   end
 
-  * Preset compare
+  * Preset compare, after the op a first compare at the same input
   let t_read = (2 * $trial + 1) * period - edge
   meas tran outp_read find v(outp) at=$&t_read
   meas tran outn_read find v(outn) at=$&t_read
   let preset_outcome = ((outn_read lt low) and (outp_read gt high)) - ((outp_read lt low) and (outn_read gt high))
-  if preset_outcome ne $preset
+  if ($trial gt 0) and (preset_outcome ne $preset)
     set failed = 1
     set reason = preset_compare_did_not_decide_for_its_end
   end
