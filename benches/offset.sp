@@ -3,6 +3,11 @@ Comparator trip point after each decision by bisection, one mismatch sample per 
 .param vref_diff=0 split=0
 .param edge=50p step=10p
 .param span=0.2 resolution=0.1m undecided_limit=8 trial_limit=60
+
+* The step is held at 10 ps because a longer one moves the trip point. On one
+* ff_hot sample 20 ps moved it by 0.04 mV and 50 ps by 0.4 mV, while 10 ps
+* and 5 ps agreed within 0.02 mV. The span of 0.2 V is about seven times the
+* largest sigma of the sizing's runs (27.2 mV at ff_hot).
 .param period={1/fclk}
 
 * Supplies
@@ -58,6 +63,9 @@ let t_end = (2 * trial_limit + 1) * period
 * undecided trial starts steps of one resolution away from the side that
 * decided last, up to the first decision, then the other way from the same
 * trial, so both edges of the undecided band are found.
+*
+* Phases are 0 and 1 for the ends of the span, 2 for bisection, 3 for the
+* steps through an undecided band and 4 for the doubling steps.
 set search = 1
 set phase = 0
 set lower = 0

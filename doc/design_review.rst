@@ -76,7 +76,10 @@ architecture. The runs that cover them come with the sizing and the benches.
      - low
      - Read both pins, treat both high as undecided and fail the sample after
        eight undecided steps.
-     - Not built yet: the offset-search tests.
+     - ``benches/offset.sp`` reads both pins of every compare, and
+       ``tests/offset.rs`` runs it on stand-in comparators: an undecided band
+       of seven steps passes, one of eight fails, and pins that never fall or
+       both fall print no figure.
    * - 9
      - A pfet charge-sharing switch has no gate drive with both latch outputs
        low.

@@ -85,7 +85,7 @@ fn assert_failed(run: &Run, reason: &str) {
         run.log
     );
     assert!(
-        run.log.contains(&format!("offset search failed after")) && run.log.contains(reason),
+        run.log.contains("offset search failed after") && run.log.contains(reason),
         "the search did not fail with {reason}:\n{}",
         run.log
     );
@@ -146,6 +146,18 @@ fn takes_the_mean_of_the_trip_points_after_each_decision() {
     assert!((hysteresis - 1.2).abs() <= 2.0 * RESOLUTION * 1e3, "hysteresis {hysteresis} mV\n{}", run.log);
     let after_outp = (summary(&run, 1, "lower") + summary(&run, 1, "upper")) / 2.0;
     assert!((after_outp - 3.6e-3).abs() <= RESOLUTION, "{}", run.log);
+}
+
+#[test]
+fn takes_the_mean_when_the_trip_point_after_outn_lies_higher() {
+    // The second search then doubles its steps upwards.
+    let stand_in = StandIn { hysteresis: -1.2e-3, ..StandIn::at(3.0e-3) };
+    let run = search("hysteresis_negative", stand_in.bench("tt"), TRIP);
+    assert_found(&run, 3.0);
+    let hysteresis = run.figure("hysteresis_mv");
+    assert!((hysteresis + 1.2).abs() <= 2.0 * RESOLUTION * 1e3, "hysteresis {hysteresis} mV\n{}", run.log);
+    let after_outp = (summary(&run, 1, "lower") + summary(&run, 1, "upper")) / 2.0;
+    assert!((after_outp - 2.4e-3).abs() <= RESOLUTION, "{}", run.log);
 }
 
 #[test]
