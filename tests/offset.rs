@@ -69,6 +69,11 @@ fn summary(run: &Run, search: u32, word: &str) -> f64 {
     words[at + 1].parse().unwrap()
 }
 
+/// Trials that ended undecided, from the search's trial lines.
+fn undecided_trials(run: &Run) -> usize {
+    run.log.lines().filter(|l| l.starts_with("search ") && l.ends_with(" outcome 0")).count()
+}
+
 fn assert_found(run: &Run, offset_mv: f64) {
     let found = run.figure("offset_mv");
     assert!(
@@ -176,6 +181,7 @@ fn steps_through_an_undecided_band_of_seven_steps() {
     let stand_in = StandIn { band: SEVEN_STEPS, ..StandIn::at(4.2e-3) };
     let run = search("band_seven", stand_in.bench("tt"), TRIP);
     assert_eq!(summary(&run, 2, "undecided"), 7.0, "{}", run.log);
+    assert_eq!(undecided_trials(&run), 7, "{}", run.log);
     assert_found(&run, 4.2);
 }
 
@@ -183,6 +189,7 @@ fn steps_through_an_undecided_band_of_seven_steps() {
 fn fails_after_eight_undecided_steps() {
     let stand_in = StandIn { band: EIGHT_STEPS, ..StandIn::at(4.2e-3) };
     let run = search("band_eight", stand_in.bench("tt"), TRIP);
+    assert_eq!(undecided_trials(&run), 8, "{}", run.log);
     assert_failed(&run, "undecided_limit");
 }
 
