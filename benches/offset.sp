@@ -1,13 +1,14 @@
 Comparator trip point after each decision by bisection, one mismatch sample per run
 
 .param vref_diff=0 split=0
-.param edge=50p step=10p
+.param edge=50p step=20p
 .param span=0.2 resolution=0.1m undecided_limit=8 trial_limit=60
 
-* The step is held at 10 ps because a longer one moves the trip point. On one
-* ff_hot sample 20 ps moved it by 0.04 mV and 50 ps by 0.4 mV, while 10 ps
-* and 5 ps agreed within 0.02 mV. The span of 0.2 V is about seven times the
-* largest sigma of the sizing's runs (27.2 mV at ff_hot).
+* The step is held at 20 ps, since a longer one moves the trip point. Against
+* 10 ps it moved the trip point by 0.04 mV or less on five samples and range
+* ends at four corners, below the resolution, and took 35 % to 40 % less time.
+* At 50 ps one ff_hot sample moved by 0.4 mV. The span of 0.2 V is about seven
+* times the largest sigma of the sizing's runs (27.2 mV at ff_hot).
 .param period={1/fclk}
 
 * Supplies
