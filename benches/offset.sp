@@ -5,8 +5,8 @@ Comparator trip point after each decision by bisection, one mismatch sample per 
 .param span=0.2 resolution=0.1m undecided_limit=8 trial_limit=60
 
 * The step is held at 20 ps, since a longer one moves the trip point. Against
-* 10 ps it moved the trip point by 0.04 mV or less on five samples and range
-* ends at four corners, below the resolution, and took 35 % to 40 % less time.
+* 10 ps it moved the trip point by 0.04 mV or less on four mismatch samples and
+* one range end at four corners, below the resolution, and took a third less time.
 * At 50 ps one ff_hot sample moved by 0.4 mV. The span of 0.2 V is about seven
 * times the largest sigma of the sizing's runs (27.2 mV at ff_hot).
 .param period={1/fclk}
