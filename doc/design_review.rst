@@ -11,8 +11,8 @@ the part it belongs to.
 
 The runs named here are ``signoff run signoff/comparator.toml``, which CI makes
 on the comparator's schematic at the five corners until the layout exists, and
-the Rust tests, named as ``file::test``. The schematic's figures per corner are
-in the closing table of ``doc/ci_budget.md`` and come from that run.
+the Rust tests, named as ``file::test``. The schematic's figures per corner
+are in doc/benches.md.
 
 First review
 ------------
@@ -76,7 +76,9 @@ and its fixes were taken into the architecture.
      - high
      - The sizing takes C, ΔV and the tail capacitor from the joint noise
        and energy case at ff 125 °C first.
-     - The noise row, which the schematic still misses, @@NOISE_TESTS@@ and
+     - The noise row, which the schematic misses at ff_hot,
+       ``noise::static_case_transient_noise_agrees_with_dot_noise``,
+       ``noise::static_case_catches_a_doubled_density`` and
        ``sizing::noise_agrees_with_noise_analysis_at_the_integration_bias``.
    * - 7
      - A static bench read the settling current after a compare phase.
@@ -89,9 +91,12 @@ and its fixes were taken into the architecture.
    * - 8
      - An offset search reading one pin counted an unresolved cycle as a 0.
      - low
-     - ``benches/offset.sp`` reads both pins, treats both high as undecided
-       and fails the sample after eight undecided steps.
-     - @@OFFSET_TESTS@@
+     - ``benches/offset.sp`` reads both pins. One low and the other high is a
+       decision, both low fails the sample, and anything else is undecided.
+       The sample fails after eight undecided steps.
+     - ``offset::steps_through_an_undecided_band_of_seven_steps``,
+       ``offset::fails_after_eight_undecided_steps`` and
+       ``offset::fails_when_the_pins_never_fall``.
    * - 9
      - A pfet charge-sharing switch has no gate drive with both latch outputs
        low.
@@ -138,7 +143,8 @@ where it did not. Cases 1 and 2 ran at tt only.
      - high
      - ``benches/noise.sp`` sizes its sources from ``.noise`` with the tail,
        the common source, A and B forced to their mid-integration voltages.
-     - @@NOISE_BIAS_TESTS@@
+     - ``noise::bench_noise_at_tt_is_near_the_hand_formula`` and the noise
+       row. The bench's sources sit on M1 to M4 only (doc/noise.md).
    * - 3
      - The minimum output inverter trips at 0.64 V to 0.72 V
        (``case3_output_inverter.sp``), close to the latch level after charge
@@ -180,7 +186,7 @@ revised plan, on rough decks of the plan's sizes.
      - The sizing ran the joint noise and energy case first and found no
        sizing that holds both.
      - doc/sizing.md (joint case) and doc/attempts.md, the energy and noise
-       rows, and @@NOISE_FORMULA_TEST@@.
+       rows, and ``noise::bench_noise_at_tt_is_near_the_hand_formula``.
    * - 11
      - At the range end a split between the pairs' common modes counts about
        twice, so a 25 mV window moves the trip point by about 50 mV.

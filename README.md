@@ -23,10 +23,10 @@ The tools the project needs are on the design machine: `signoff` (the
 project's sign-off, which runs the kit's DRC in KLayout and Magic, extraction in
 Magic, LVS in netgen and the benches in ngspice), ngspice, the SKY130 kit under
 `$PDK_ROOT`, and a Rust toolchain. `cargo test` calls `signoff extract` and
-ngspice itself, to compare the wiring of the latch core's two halves and to
+ngspice itself, to compare the wiring of the latch core's two halves, to
 check the sizing's estimates against simulations of the comparator's
-schematic. Only a last line of `SIGNOFF PASS` from
-`signoff run` means signed off. `SIGNOFF OPEN` means that everything which
+schematic and to run the benches on stand-ins. Only a last line of
+`SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything which
 failed is on the pending list, `signoff/pending`, which CI prints.
 
 ## Library
@@ -55,16 +55,24 @@ its space from `params/sizing.toml` and the limits from
 `build/spice/comparator.spice`. The decks in `scripts/sizing` simulate that
 schematic, and `doc/sizing.md` gives the result.
 
-## Noise bench
+## Benches
 
-`benches/noise.sp` counts decisions at six small inputs under white-noise
-sources on the input devices, and `column scurve` fits a Gaussian to the
-counts in the run folder and prints `noise_uv`. `doc/noise.md` describes both.
+Every row of the specification, and each row of our own in
+`signoff/comparator.toml`, has a bench in `benches/`: delay, energy, static,
+offset, noise, kickback and cmr. `signoff run` simulates them at the five
+locked corners, on the comparator's schematic until it is laid out.
+`doc/benches.md` describes them and gives the schematic's figures, and
+`doc/noise.md` the noise bench and its S-curve fit, which `column scurve` runs
+after each noise run. `doc/ci_budget.md` books their time.
 
 ```
-signoff sim signoff/comparator.toml noise --schematic --corner tt
-column scurve --counts FILE                 # the fit of one counts file
+signoff sim signoff/comparator.toml delay --schematic --corner ss_hot
+signoff sim signoff/comparator.toml offset --schematic --corner tt --samples 40
+column scurve --counts FILE                 # the fit of one noise counts file
 ```
+
+`cargo test` runs each bench outside signoff too, on behavioural stand-ins in
+`tests/cases` whose figures follow by hand and on the schematic.
 
 ## Repository
 
@@ -73,6 +81,7 @@ column scurve --counts FILE                 # the fit of one counts file
 | `src/` | the library (`tech`, `geom`, `cell`, `prim`, `blocks`, `sizing`, `write`, `library`, the layout checks in `check`, the extraction reader `parasitics` and the S-curve fit in `measure`) and the `column` binary |
 | `params/` | the parameters of the library cells, the sizing's search space and the comparator's chosen sizing |
 | `signoff/` | `comparator.toml`, the specification copied from the lock, and `pending` |
-| `tests/` | Rust tests, with our own inputs in `tests/cases/` |
+| `benches/` | the ngspice decks that signoff runs, one per bench |
+| `tests/` | Rust tests, with our own inputs in `tests/cases/` and the bench harness in `tests/bench/` |
 | `doc/` | design notes and the review table |
 | `scripts/` | the sizing coefficient table with the decks that generate it (`scripts/coefficients`), the decks that simulate the comparator's schematic for the sizing (`scripts/sizing`), and ngspice decks for design studies outside the sign-off |
