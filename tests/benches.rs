@@ -1,22 +1,10 @@
 mod bench;
 
-use bench::{folder, patched, schematic, Bench, Run};
+use bench::{close, folder, patched, schematic, standin, Bench, Run};
 
 const DECIDER: &str = "tests/cases/decider.spice";
 const STATIC_STANDIN: &str = "tests/cases/static_standin.spice";
 const SWAPPED_REFERENCES: &str = "tests/cases/swapped_references.patch";
-
-/// A stand-in from tests/cases with some of its parameters set; the later
-/// `.param` line overrides the file's defaults.
-fn standin(path: &str, params: &[(&str, f64)]) -> String {
-    let mut text = std::fs::read_to_string(path).unwrap();
-    text.push_str("\n.param");
-    for (name, value) in params {
-        text.push_str(&format!(" {name}={value:e}"));
-    }
-    text.push('\n');
-    text
-}
 
 fn decider(params: &[(&str, f64)]) -> String {
     standin(DECIDER, params)
@@ -24,13 +12,6 @@ fn decider(params: &[(&str, f64)]) -> String {
 
 fn run(test: &str, deck: &str, cells: &str) -> Run {
     Bench::new(deck, "tt").run(&folder(test), cells)
-}
-
-fn close(what: &str, value: f64, expected: f64, tolerance: f64) {
-    assert!(
-        (value - expected).abs() <= tolerance,
-        "{what} = {value}, expected {expected} within {tolerance}"
-    );
 }
 
 // Delay

@@ -1,38 +1,17 @@
 mod bench;
 
-use bench::{folder, schematic, Bench, Run};
+use bench::{close, folder, printed_none, schematic, Bench, Run};
 
 const STANDIN: &str = "tests/cases/stretch_standin.spice";
 const KICKBACK: &str = "benches/kickback.sp";
 const CMR: &str = "benches/cmr.sp";
 
-/// The stand-in with some of its parameters set; the later `.param` line
-/// overrides the file's defaults.
 fn standin(params: &[(&str, f64)]) -> String {
-    let mut text = std::fs::read_to_string(STANDIN).unwrap();
-    text.push_str("\n.param");
-    for (name, value) in params {
-        text.push_str(&format!(" {name}={value:e}"));
-    }
-    text.push('\n');
-    text
+    bench::standin(STANDIN, params)
 }
 
 fn run(test: &str, deck: &str, cells: &str) -> Run {
     Bench::new(deck, "tt").run(&folder(test), cells)
-}
-
-fn close(what: &str, value: f64, expected: f64, tolerance: f64) {
-    assert!(
-        (value - expected).abs() <= tolerance,
-        "{what} = {value}, expected {expected} within {tolerance}"
-    );
-}
-
-fn printed_none(run: &Run, figures: &[&str]) {
-    for figure in figures {
-        assert!(!run.figures.contains_key(*figure), "{figure} printed:\n{}", run.log);
-    }
 }
 
 /// Peak of an input node kicked by gain * dV/dt of the clock edge: a current

@@ -175,6 +175,31 @@ pub fn figures(log: &str) -> BTreeMap<String, f64> {
     found
 }
 
+/// A stand-in from `tests/cases` with some of its parameters set; the later
+/// `.param` line overrides the file's defaults.
+pub fn standin(path: &str, params: &[(&str, f64)]) -> String {
+    let mut text = std::fs::read_to_string(path).unwrap_or_else(|e| panic!("{path}: {e}"));
+    text.push_str("\n.param");
+    for (name, value) in params {
+        text.push_str(&format!(" {name}={value:e}"));
+    }
+    text.push('\n');
+    text
+}
+
+pub fn close(what: &str, value: f64, expected: f64, tolerance: f64) {
+    assert!(
+        (value - expected).abs() <= tolerance,
+        "{what} = {value}, expected {expected} within {tolerance}"
+    );
+}
+
+pub fn printed_none(run: &Run, figures: &[&str]) {
+    for figure in figures {
+        assert!(!run.figures.contains_key(*figure), "{figure} printed:\n{}", run.log);
+    }
+}
+
 /// The comparator's schematic as `make` wrote it.
 pub fn schematic() -> String {
     std::fs::read_to_string(SCHEMATIC)
