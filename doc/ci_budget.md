@@ -26,8 +26,7 @@ The benches take 3,625 CPU seconds in all, which is 30.2 minutes on two cores. T
 
 | step | measured | on two cores |
 |---|---|---|
-| `cargo test --release --locked`, whole | 924 CPU s (10.1 min wall on eight cores, test binaries one after another) | about 8 min |
-| `signoff run`, drc, lvs and pex of the seven library cells | 4 s, 1 s and 1 s | under 1 min |
-| build of `column` and every view | under 2 min on a clean clone | about 2 min |
+| `cargo test --release --locked`, whole | 924 CPU s (10.1 min wall on eight cores, the test binaries one after another) | about 8 min |
+| `signoff run`, drc, lvs and pex of the seven library cells | 6 s, 1 s and 1 s | under 1 min |
 
-The whole of CI therefore comes to about 41 minutes on two cores, which leaves about 19 minutes. The fifth review saw RC parasitics slow a synthetic case 1.3 to 2.2 times, which would take the benches alone to 39 to 66 minutes once they run on the extracted netlist, before the comparator's own DRC, LVS, extraction and faults. The layout issue must therefore measure the benches on the extraction and cut where the table shows the time goes. The offset samples and the noise runs are the places to look.
+`.ci/run` on a clean clone of commit 8e003ba, with an empty HOME, took 22.7 minutes of wall time on this machine's eight cores and 88.9 CPU minutes in all, which is about 45 minutes on two cores. That leaves about 15 minutes. The fifth review saw RC parasitics slow a synthetic case 1.3 to 2.2 times, which would take the benches alone to 39 to 66 minutes once they run on the extracted netlist, before the comparator's own DRC, LVS, extraction and faults. The layout issue must therefore measure the benches on the extraction and cut where the table shows the time goes. The offset samples and the noise runs are the places to look, and so are the tests that run a whole bench on the schematic again (the noise bench against the hand formula and the cmr bench at tt), each about as long as one run of its bench in the table above.
