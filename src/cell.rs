@@ -132,6 +132,16 @@ impl Cell {
         });
     }
 
+    /// Marks a port on metal that a subcell draws, with a pin shape and label
+    /// only. A second drawn copy would hide a gap in the subcell's metal.
+    pub fn label(&mut self, net: &str, layer: Layer, rect: Rect) {
+        self.pins.push(Pin {
+            net: net.to_string(),
+            layer,
+            rect,
+        });
+    }
+
     pub fn device(&mut self, device: Device) {
         self.devices.push(device);
     }

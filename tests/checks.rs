@@ -38,6 +38,16 @@ fn bottom_side(shapes: &[FlatShape], path: &str, layer: Layer) -> usize {
     extreme(shapes, path, layer, |r| r.width() > r.height(), |r| r.y0)
 }
 
+fn right_side(shapes: &[FlatShape], path: &str, layer: Layer) -> usize {
+    extreme(shapes, path, layer, |r| r.height() > r.width(), |r| -r.x1)
+}
+
+fn top_side(shapes: &[FlatShape], path: &str, layer: Layer) -> usize {
+    extreme(shapes, path, layer, |r| r.width() > r.height(), |r| -r.y1)
+}
+
+type SideOf = fn(&[FlatShape], &str, Layer) -> usize;
+
 fn only(shapes: &[FlatShape], path: &str, layer: Layer) -> usize {
     let found: Vec<usize> = (0..shapes.len())
         .filter(|i| shapes[*i].path == path && shapes[*i].layer == layer)
@@ -143,30 +153,40 @@ fn empty_and_garbled_lists_fail() {
 
 #[test]
 fn every_ring_with_one_side_cut_fails() {
+    // Every side is cut in turn, since a parent's pin drawn as a second copy of
+    // one side's metal once kept the bottom reading closed.
+    let sides: [(&str, SideOf); 4] = [
+        ("left", left_side),
+        ("bottom", bottom_side),
+        ("right", right_side),
+        ("top", top_side),
+    ];
     for top in &library().cells {
         let shapes = top.flatten();
         let paths = ring_paths(&shapes);
         let expected = paths.len();
         for path in paths {
-            let case = |what: &str| format!("{path}: {what}");
-            let removed = |layer: Layer| {
-                let mut cut = shapes.clone();
-                cut.remove(left_side(&shapes, &path, layer));
-                rings(&cut, expected)
-            };
-            assert_rule(removed(TAP), "ring.closed", "tap", &case("left tap removed"));
-            assert_rule(removed(MET1), "ring.closed", "met1", &case("left met1 removed"));
-            assert_rule(removed(LI1), "ring.closed", "li1", &case("left li1 removed"));
+            for (name, side) in sides {
+                let case = |what: &str| format!("{path}: {name} {what}");
+                let removed = |layer: Layer| {
+                    let mut cut = shapes.clone();
+                    cut.remove(side(&shapes, &path, layer));
+                    rings(&cut, expected)
+                };
+                assert_rule(removed(TAP), "ring.closed", "tap", &case("tap removed"));
+                assert_rule(removed(MET1), "ring.closed", "met1", &case("met1 removed"));
+                assert_rule(removed(LI1), "ring.closed", "li1", &case("li1 removed"));
 
-            let tap = shapes[left_side(&shapes, &path, TAP)].rect;
-            let without = |layers: &[Layer]| -> Vec<FlatShape> {
-                let keep = |s: &FlatShape| !(layers.contains(&s.layer) && tap.contains(&s.rect));
-                shapes.iter().filter(|s| keep(s)).cloned().collect()
-            };
-            let result = rings(&without(&[LICON1, MCON]), expected);
-            assert_rule(result, "ring.contacted", "licon1", &case("left contacts removed"));
-            let result = rings(&without(&[MCON]), expected);
-            assert_rule(result, "ring.contacted", "mcon", &case("left mcons removed"));
+                let tap = shapes[side(&shapes, &path, TAP)].rect;
+                let without = |layers: &[Layer]| -> Vec<FlatShape> {
+                    let keep = |s: &FlatShape| !(layers.contains(&s.layer) && tap.contains(&s.rect));
+                    shapes.iter().filter(|s| keep(s)).cloned().collect()
+                };
+                let result = rings(&without(&[LICON1, MCON]), expected);
+                assert_rule(result, "ring.contacted", "licon1", &case("contacts removed"));
+                let result = rings(&without(&[MCON]), expected);
+                assert_rule(result, "ring.contacted", "mcon", &case("mcons removed"));
+            }
         }
     }
 }

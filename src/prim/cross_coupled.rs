@@ -163,8 +163,8 @@ impl CrossCoupledPair {
         cell.pin("tail", MET1, joined);
 
         // supply pins on the rings
-        cell.pin("vdd", MET1, n_ring.top_metal());
-        cell.pin("vss", MET1, p_ring.bottom_metal());
+        cell.label("vdd", MET1, n_ring.top_metal());
+        cell.label("vss", MET1, p_ring.bottom_metal());
         Ok(Rc::new(cell))
     }
 }

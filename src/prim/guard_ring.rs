@@ -126,11 +126,7 @@ impl GuardRing {
             cell.rect(MCON, cut);
         }
         Self::draw_sides(&mut cell, MET1, self.sides(M1_4_ENCLOSURE_MCON));
-        cell.pins.push(crate::cell::Pin {
-            net: net.to_string(),
-            layer: MET1,
-            rect: self.bottom_metal(),
-        });
+        cell.label(net, MET1, self.bottom_metal());
         Ok(Rc::new(cell))
     }
 }

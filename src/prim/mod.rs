@@ -48,9 +48,9 @@ pub fn ringed_array(name: &str, array: &MosfetArray) -> Result<Rc<Cell>> {
     let ring = GuardRing::around(tap, inner.bbox())?.build(&format!("{}_ring", inner.name), "b")?;
     let ring = cell.place("ring", ring, Transform::default(), &["b"])?;
     for port in ["d", "g", "s"] {
-        cell.pin(port, MET1, placed.pin(port)?);
+        cell.label(port, MET1, placed.pin(port)?);
     }
-    cell.pin("b", MET1, ring.pin("b")?);
+    cell.label("b", MET1, ring.pin("b")?);
     Ok(Rc::new(cell))
 }
 

@@ -32,6 +32,11 @@ contacted on all four sides through li1 to a closed met1 ring, which carries the
 ring's one port. signoff's LVS needs at least one device in a schematic, so a
 ring is signed off inside the cells that use it rather than alone.
 
+A cell that takes a ring's net as its own port marks the ring's metal with a
+pin shape and a label only. It draws no second copy of that metal, which would
+keep a cut side of the ring reading closed. The arrays' d, g and s ports are
+marked on their straps the same way.
+
 ## Latch core
 
 Two inverters wired head to tail. The nfets sit in a p+ ring tied to vss. The
