@@ -73,7 +73,6 @@ fn swapped_reference_pins_fail_the_reference_case() {
 #[test]
 fn delay_bench_fails_without_the_comparator() {
     let run = run("delay_no_cell", "benches/delay.sp", "* no comparator here\n");
-    assert!(!run.succeeded || run.figures.get("delay_ns").is_none());
     assert!(!run.figures.contains_key("delay_ns"));
 }
 

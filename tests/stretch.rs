@@ -202,5 +202,5 @@ fn cmr_bench_on_the_schematic_at_tt() {
     let lowest = run.figure("vcm_min_v");
     let highest = run.figure("vcm_max_v");
     assert!(lowest > 0.3 && lowest <= 0.84, "vcm_min_v {lowest} V is not plausible");
-    assert!(highest >= 0.84 && highest <= 1.2, "vcm_max_v {highest} V is not plausible");
+    assert!((0.84..=1.2).contains(&highest), "vcm_max_v {highest} V is not plausible");
 }

@@ -206,7 +206,8 @@ pub fn fit(levels: &[Level]) -> Result<Fit> {
             let (ma, mb) = (-1.0 / full_b, full_a / (full_b * full_b));
             let mean_error = (ma * ma * v00 + 2.0 * ma * mb * v01 + mb * mb * v11).sqrt();
             let sigma_error = v11.sqrt() / (full_b * full_b);
-            if !(sigma_error <= MAX_RELATIVE_ERROR * sigma) {
+            let bound = MAX_RELATIVE_ERROR * sigma;
+            if sigma_error.is_nan() || bound.is_nan() || sigma_error > bound {
                 return Err(refused(format!(
                     "sigma {:.1} uV has a standard error of {:.1} uV, more than {:.0} % of it, so the counts do not determine it",
                     sigma * 1e6,
@@ -268,6 +269,8 @@ fn phi(z: f64) -> f64 {
 
 /// Complementary error function after W. J. Cody's rational approximations,
 /// with a relative error near 1e-15 over the whole line.
+// The coefficients keep Cody's published digits, so that they can be read against his tables.
+#[allow(clippy::excessive_precision)]
 fn erfc(x: f64) -> f64 {
     let ax = x.abs();
 

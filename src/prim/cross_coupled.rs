@@ -259,7 +259,7 @@ mod tests {
             assert!(q.len() > 20 && beyond(&q, &qb).len() == q.values().sum::<usize>(), "{tail:?}: q and qb touch");
 
             // outside the crossing each shape of q has its image in qb
-            let image = count(q.keys().flat_map(|k| std::iter::repeat(mirrored(*k)).take(q[k])));
+            let image = count(q.keys().flat_map(|k| std::iter::repeat_n(mirrored(*k), q[k])));
             let q_only = beyond(&image, &qb);
             let qb_only = beyond(&qb, &image);
             assert!(q_only.iter().chain(&qb_only).all(in_crossing), "{tail:?}: {q_only:?} {qb_only:?}");

@@ -104,7 +104,7 @@ impl MosfetArray {
             self.column_x(0) + CT_1_SIZE + margin,
             w + GATE_CONTACT_GAP - M1_5_ENCLOSURE_MCON + GATE_PAD_HEIGHT,
         );
-        let last_drain = (0..=self.fingers).filter(|c| Self::is_drain(*c)).last().unwrap_or(1);
+        let last_drain = (0..=self.fingers).rev().find(|c| Self::is_drain(*c)).unwrap_or(1);
         let drain_x1 = x1.max(self.column_x(last_drain) + CT_1_SIZE + M1_4_ENCLOSURE_MCON);
         ArrayPads {
             gate,

@@ -47,7 +47,7 @@ impl<'a> Coefficients<'a> {
     ) -> Result<f64> {
         let widths = self.table.levels(&self.corner.name, part(kind), quantity, "w");
         let w = size.width_um;
-        let below = widths.iter().copied().filter(|&x| x <= w + 1e-9).last();
+        let below = widths.iter().copied().rev().find(|&x| x <= w + 1e-9);
         let above = widths.iter().copied().find(|&x| x >= w - 1e-9);
         let per = |x: f64| -> Result<f64> {
             let value = at(x)?;
