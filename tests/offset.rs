@@ -17,6 +17,20 @@ const SPAN: f64 = 0.2;
 const SEVEN_STEPS: f64 = 0.22e-3;
 const EIGHT_STEPS: f64 = 0.25e-3;
 
+/// An undecided band with an island of decisions below the trip point, the
+/// island's edges referred to the trip point. The island is wider than a
+/// resolution, so that a step cannot pass over it.
+const ISLAND_BAND: f64 = 0.36e-3;
+const ISLAND_LOW: f64 = -0.15e-3;
+const ISLAND_HIGH: f64 = -0.04e-3;
+
+/// Trials that the search for +7.34 mV takes over both searches.
+const POSITIVE_TRIALS: f64 = 17.0;
+
+/// The clock period at tt and the bench's clock edge, in seconds.
+const PERIOD: f64 = 4e-9;
+const EDGE: f64 = 50e-12;
+
 /// One search at a time, so that this file adds one ngspice process to the
 /// machine whatever the test threads.
 static NGSPICE: Mutex<()> = Mutex::new(());
@@ -33,11 +47,37 @@ struct StandIn {
     split_gain: f64,
     low: f64,
     high: f64,
+    island_low: f64,
+    island_high: f64,
+    island_sign: f64,
+    stall: f64,
 }
 
 impl StandIn {
     fn at(trip: f64) -> StandIn {
-        StandIn { trip, band: 0.0, hysteresis: 0.0, split_gain: 0.0, low: 0.0, high: 1.0 }
+        // No island, and a stall a second out, past the end of any search
+        StandIn {
+            trip,
+            band: 0.0,
+            hysteresis: 0.0,
+            split_gain: 0.0,
+            low: 0.0,
+            high: 1.0,
+            island_low: 0.0,
+            island_high: 0.0,
+            island_sign: 0.0,
+            stall: 1.0,
+        }
+    }
+
+    fn with_island(trip: f64, sign: f64) -> StandIn {
+        StandIn {
+            band: ISLAND_BAND,
+            island_low: ISLAND_LOW,
+            island_high: ISLAND_HIGH,
+            island_sign: sign,
+            ..StandIn::at(trip)
+        }
     }
 
     fn bench(&self, corner: &str) -> Bench {
@@ -48,6 +88,10 @@ impl StandIn {
             .param("standin_split_gain", self.split_gain)
             .param("standin_low", self.low)
             .param("standin_high", self.high)
+            .param("standin_island_low", self.island_low)
+            .param("standin_island_high", self.island_high)
+            .param("standin_island_sign", self.island_sign)
+            .param("standin_stall", self.stall)
     }
 }
 
@@ -72,6 +116,22 @@ fn summary(run: &Run, search: u32, word: &str) -> f64 {
 /// Trials that ended undecided, from the search's trial lines.
 fn undecided_trials(run: &Run) -> usize {
     run.log.lines().filter(|l| l.starts_with("search ") && l.ends_with(" outcome 0")).count()
+}
+
+/// The input and outcome of the last trial, from its trial line.
+fn last_trial(run: &Run) -> (f64, f64) {
+    let line = run
+        .log
+        .lines()
+        .filter(|l| l.starts_with("search ") && l.contains(" outcome "))
+        .last()
+        .unwrap_or_else(|| panic!("no trial:\n{}", run.log));
+    let words: Vec<&str> = line.split_whitespace().collect();
+    let after = |word: &str| -> f64 {
+        let at = words.iter().position(|w| *w == word).unwrap();
+        words[at + 1].parse().unwrap()
+    };
+    (after("x"), after("outcome"))
 }
 
 fn assert_found(run: &Run, offset_mv: f64) {
@@ -194,6 +254,29 @@ fn fails_after_eight_undecided_steps() {
 }
 
 #[test]
+fn fails_when_a_step_down_through_the_band_meets_outn() {
+    // The first search turns down from its undecided trial at 4.297 mV, and
+    // its second step down lands in the island.
+    let run = search("island_outn", StandIn::with_island(4.2e-3, 1.0).bench("tt"), TRIP);
+    assert_failed(&run, "decision_out_of_order");
+    let (x, outcome) = last_trial(&run);
+    assert!(
+        x > 4.2e-3 + ISLAND_LOW && x < 4.2e-3 + ISLAND_HIGH && outcome == 1.0,
+        "the last trial was not outn in the island:\n{}",
+        run.log
+    );
+}
+
+#[test]
+fn takes_an_island_of_outp_as_the_lower_edge_of_the_band() {
+    // Both searches then see a band from the top of the island to the top of
+    // the band, and the five undecided trials stay below the limit of eight.
+    let run = search("island_outp", StandIn::with_island(4.2e-3, -1.0).bench("tt"), TRIP);
+    assert_eq!(summary(&run, 2, "undecided"), 5.0, "{}", run.log);
+    assert_found(&run, (4.2e-3 + (ISLAND_HIGH + ISLAND_BAND / 2.0) / 2.0) * 1e3);
+}
+
+#[test]
 fn fails_when_the_pins_never_fall() {
     let run = search("never", Bench::new(DECK, "tt"), NEVER);
     assert_failed(&run, "lower_end_of_span_not_outp");
@@ -233,6 +316,59 @@ fn fails_pins_that_reset_below_four_fifths_of_vdd() {
     let stand_in = StandIn { high: 0.79, ..StandIn::at(-2.0e-3) };
     let run = search("high_079", stand_in.bench("tt"), TRIP);
     assert_failed(&run, "pins_not_high_before_an_edge");
+}
+
+// Pauses
+
+// Each pause lies on a corner of the clock pulse, which ngspice takes as a
+// breakpoint, and its first step after a breakpoint is at most a tenth of the
+// gap to the next one. A pause therefore lands at most 0.2 ns late at 250 MHz,
+// inside the quarter period that the guards allow, whatever the step. With the
+// step at five values from 0.9 ns to 20 ns the pauses still landed 1.1 ps late
+// after the trials and 5 ps late after the last compare, so these cases end
+// the transient early instead.
+
+#[test]
+fn fails_when_the_transient_ends_before_a_pause() {
+    // Each stall lies 0.2 ns before its pause, before the pins are read. Trial
+    // 5 pauses at 48.05 ns, and the last compare at 138 ns.
+    let trial_pause = 12.0 * PERIOD + EDGE;
+    let stand_in = StandIn { stall: trial_pause - 0.2e-9, ..StandIn::at(7.34e-3) };
+    let run = search("stall_trial", stand_in.bench("tt"), TRIP);
+    assert_failed(&run, "after 5 trials: transient_not_paused_after_the_trial");
+
+    let last_pause = (2.0 * POSITIVE_TRIALS + 0.5) * PERIOD;
+    let stand_in = StandIn { stall: last_pause - 0.2e-9, ..StandIn::at(7.34e-3) };
+    let run = search("stall_last", stand_in.bench("tt"), TRIP);
+    assert_failed(&run, "transient_not_paused_after_the_last_compare");
+}
+
+#[test]
+fn finds_the_trip_point_when_the_transient_ends_just_after_the_last_pause() {
+    // The last pause itself lands 2 ps after 138 ns.
+    let last_pause = (2.0 * POSITIVE_TRIALS + 0.5) * PERIOD;
+    let stand_in = StandIn { stall: last_pause + 10e-12, ..StandIn::at(7.34e-3) };
+    let run = search("stall_after_last", stand_in.bench("tt"), TRIP);
+    assert_found(&run, 7.34);
+}
+
+// Trial limit
+
+#[test]
+fn finds_the_trip_point_with_the_trial_limit_at_the_trials_it_takes() {
+    // The transient's end follows the limit, so this also shows that the
+    // last compare's pause fits.
+    let bench = StandIn::at(7.34e-3).bench("tt").param("trial_limit", POSITIVE_TRIALS);
+    let run = search("trial_limit_met", bench, TRIP);
+    assert_eq!(summary(&run, 2, "trials"), POSITIVE_TRIALS, "{}", run.log);
+    assert_found(&run, 7.34);
+}
+
+#[test]
+fn fails_with_the_trial_limit_one_trial_short() {
+    let bench = StandIn::at(7.34e-3).bench("tt").param("trial_limit", POSITIVE_TRIALS - 1.0);
+    let run = search("trial_limit_short", bench, TRIP);
+    assert_failed(&run, "trial_limit");
 }
 
 // Schematic
