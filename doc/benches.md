@@ -72,7 +72,10 @@ Each bench is also run outside signoff by the Rust tests, through a harness (`te
 | `offset::fails_a_trip_point_just_past_either_end_of_the_span` | A trip point 1 mV inside either end is found, and 1 mV past it fails. |
 | `offset::takes_the_mean_of_the_trip_points_after_each_decision` and its mirror | Hysteresis of ±1.2 mV gives the mean and the hysteresis. |
 | `offset::steps_through_an_undecided_band_of_seven_steps`, `fails_after_eight_undecided_steps` | An undecided band of seven steps passes, and one of eight fails. |
+| `offset::fails_when_a_step_down_through_the_band_meets_outn`, `takes_an_island_of_outp_as_the_lower_edge_of_the_band` | An island 0.04 mV to 0.15 mV below the trip point inside an undecided band fails the sample as a decision out of order when `outn` falls there on a step down. When `outp` falls there, the search takes the island as the band's lower edge and passes with five undecided trials. |
 | `offset::fails_when_the_pins_never_fall`, `fails_when_both_pins_fall` | Neither prints a figure. |
+| `offset::fails_when_the_transient_ends_before_a_pause`, `finds_the_trip_point_when_the_transient_ends_just_after_the_last_pause` | A stand-in whose transient stops converging 0.2 ns before the pause after a trial, or after the last compare, fails. One that stops 10 ps after the last pause finds the trip point. A late pause cannot be made, because every pause lies on a breakpoint of the clock. |
+| `offset::finds_the_trip_point_with_the_trial_limit_at_the_trials_it_takes`, `fails_with_the_trial_limit_one_trial_short` | A search of 17 trials finds the trip point with the trial limit at 17 and fails at 16. |
 | `offset::schematic_has_no_systematic_offset_at_tt` | The schematic without mismatch trips within 0.1 mV of zero. |
 | `stretch::kickback_bench_reads_a_known_kick_on_vinp` | A kick computed by hand, 2.833 mV, reads within a few percent. |
 | `stretch::kickback_bench_takes_the_more_disturbed_pair_in_either_order` | The worse pair is taken, whichever it is. |
