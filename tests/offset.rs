@@ -123,8 +123,8 @@ fn last_trial(run: &Run) -> (f64, f64) {
     let line = run
         .log
         .lines()
-        .filter(|l| l.starts_with("search ") && l.contains(" outcome "))
-        .last()
+        .rev()
+        .find(|l| l.starts_with("search ") && l.contains(" outcome "))
         .unwrap_or_else(|| panic!("no trial:\n{}", run.log));
     let words: Vec<&str> = line.split_whitespace().collect();
     let after = |word: &str| -> f64 {
