@@ -24,7 +24,7 @@ A decision is right when the pin that the sign of (vinp − vinn) − (vrefp −
 
 **Static current.** The transient runs with Gear integration and a maximum step of 1 µs. Trapezoidal integration swung by microamps in the third review, and a step left to ngspice ran for many minutes over 1 ms.
 
-**Offset.** The comparator remembers its last decision. At ss_cold at the range end, the trip point after `outp` fell and the one after `outn` fell lay 1.5 mV apart, so a search that held each input for a few compares read a trip point that depended on its own history. Each trial is therefore two compares, a preset compare at one end of the span and then the compare at the trial's input. The first search presets at −0.2 V, checks both ends of the ±0.2 V span and bisects. The second presets at +0.2 V and steps outwards from the first result, doubling each step, until the decision changes, and then bisects. Both pins are read 50 ps before `clk` falls. A pin is low below 20 % of VDD and high above 80 %. One pin low and the other high is a decision, both low fails the sample, and anything else is undecided. After an undecided trial the search steps 0.1 mV at a time away from the side that decided last, and the sample fails at its eighth undecided trial. The bench also fails a sample whose preset compare decides against its end, whose pins are not both high before every rising edge, or whose trip point lies outside the span. The range-end rows set `vref_diff`, the reference pair's differential, and `split`, the amount by which the signal pair's common mode sits above the reference pair's. The whole search is one transient that stops after each trial, and the inputs change by `alter` at the start of a reset. The step is held at 20 ps.
+**Offset.** The comparator remembers its last decision. At ss_cold at the range end, the trip point after `outp` fell and the one after `outn` fell lay 1.5 mV apart, so a search that held each input for a few compares read a trip point that depended on its own history. Each trial is therefore two compares, a preset compare at one end of the span and then the compare at the trial's input. The first search presets at −0.2 V, checks both ends of the ±0.2 V span and bisects. The second presets at +0.2 V and steps outwards from the first result, doubling each step, until the decision changes, and then bisects. Both pins are read 50 ps before `clk` falls. A pin is low below 20 % of VDD and high above 80 %. One pin low and the other high is a decision, both low fails the sample, and anything else is undecided. After an undecided trial the search steps 0.1 mV at a time away from the side that decided last, and the sample fails at its eighth undecided trial. The bench also fails a sample whose preset compare decides against its end, whose pins are not both high before every rising edge, or whose trip point lies outside the span. It fails one whose transient has not paused just after a trial, one whose steps through an undecided band meet a decision that points against the step, and one that is not done after 60 trials. Each pause lies on a breakpoint of the clock, so in practice only a transient that ends early trips the pause guard. The range-end rows set `vref_diff`, the reference pair's differential, and `split`, the amount by which the signal pair's common mode sits above the reference pair's. The whole search is one transient that stops after each trial, and the inputs change by `alter` at the start of a reset. The step is held at 20 ps.
 
 **Kickback.** Each compare's window runs from its rising edge to the next switch of the input sign, so the sources hold still inside it. Part of the 1 mV step of the signal sources has not settled through 10 kΩ by the next edge, so the bench prints what is left of it at the edge as `settle_mv` beside the signal pair's figure. The reference pair has no source step.
 
