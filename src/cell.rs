@@ -125,11 +125,7 @@ impl Cell {
     /// Draws a shape on a net layer and marks it as the port's pin.
     pub fn pin(&mut self, net: &str, layer: Layer, rect: Rect) {
         self.rect(layer, rect);
-        self.pins.push(Pin {
-            net: net.to_string(),
-            layer,
-            rect,
-        });
+        self.label(net, layer, rect);
     }
 
     /// Marks a port on metal that a subcell draws, with a pin shape and label

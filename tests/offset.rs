@@ -108,9 +108,14 @@ fn summary(run: &Run, search: u32, word: &str) -> f64 {
         .lines()
         .find(|l| l.starts_with(&prefix))
         .unwrap_or_else(|| panic!("no summary of search {search}:\n{}", run.log));
+    after(line, word)
+}
+
+/// The number that follows `word` in a line of the log.
+fn after(line: &str, word: &str) -> f64 {
     let words: Vec<&str> = line.split_whitespace().collect();
-    let at = words.iter().position(|w| *w == word).unwrap();
-    words[at + 1].parse().unwrap()
+    let at = words.iter().position(|w| *w == word).unwrap_or_else(|| panic!("no {word} in: {line}"));
+    words[at + 1].parse().unwrap_or_else(|e| panic!("{word} in {line}: {e}"))
 }
 
 /// Trials that ended undecided, from the search's trial lines.
@@ -126,12 +131,7 @@ fn last_trial(run: &Run) -> (f64, f64) {
         .rev()
         .find(|l| l.starts_with("search ") && l.contains(" outcome "))
         .unwrap_or_else(|| panic!("no trial:\n{}", run.log));
-    let words: Vec<&str> = line.split_whitespace().collect();
-    let after = |word: &str| -> f64 {
-        let at = words.iter().position(|w| *w == word).unwrap();
-        words[at + 1].parse().unwrap()
-    };
-    (after("x"), after("outcome"))
+    (after(line, "x"), after(line, "outcome"))
 }
 
 fn assert_found(run: &Run, offset_mv: f64) {
