@@ -312,3 +312,24 @@ synthetic parasitics.
      - The latch tail has an even number of fingers, at least two, and the
        patch removes half of them.
      - ``comparator::a_latch_tail_that_cannot_be_halved_is_refused``.
+
+After the reviews
+-----------------
+
+One finding came from schematic runs after the five reviews.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 8 28 34
+
+   * - #
+     - finding and failing case
+     - severity
+     - fix
+     - test or run that covers it
+   * - 25
+     - Delay figures held only for an ideal clock, ideal inputs and 1 mV
+       alternating in sign.
+     - high
+     - The documents name the drive, the duty and a clock stopped low.
+     - None yet (Comparator sizing, Clock and input drive).

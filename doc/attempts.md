@@ -24,7 +24,7 @@ The design study measured, with a source in series with each device's gate, the 
 
 A pfet equalizer across the latch outputs, held on by two inverters after the enable, brought the shift to 1.05 mV per mV, with M6 and M7 enlarged to 2 x 3 / 0.5 µm. That sizing reached σ = 6.17 mV over 20 seeds at tt, but its delay was 1.50 ns at tt and it missed the delay row at the slow corners. Even with an ideal switch shorting the outputs, the shift did not go below about 0.9 mV per mV, because A − B falls from about 6 mV per mV of input to 2 to 3 as A and B run down to the common source before the latch fires. Holding the latch pair's share to 1.5 mV at that shift needs about 26 µm² per device, which breaks the delay row.
 
-The chosen sizing keeps the delay row and gives, from `scripts/sizing/corners.sh build/spice/comparator.spice` with seeds 1 to 20 at each corner:
+The chosen sizing keeps the delay row for an ideal clock and ideal inputs with 1 mV alternating in sign, and gives, from `scripts/sizing/corners.sh build/spice/comparator.spice` with seeds 1 to 20 at each corner:
 
 | corner | tt | ss_cold | ss_hot | ff_cold | ff_hot |
 |---|---|---|---|---|---|

@@ -2,6 +2,8 @@
 
 Every row of the specification, and every row of our own, has a bench in `benches/`. Each bench is a plain ngspice deck that `signoff run signoff/comparator.toml` runs at the five locked corners, with the models, corner, seed and netlist that signoff supplies. Until the comparator is laid out, signoff runs them on its schematic, `build/spice/comparator.spice`. Each bench reads its conditions from the corner parameters `vcm`, `fclk`, `dvin` and `cload` and feeds the comparator from `{vdd}`. A bench that sees a wrong or missing decision prints no figure, and signoff then fails the row.
 
+Every bench drives `clk` from an ideal pulse with 50 ps edges and 50 % duty, and the four inputs from ideal sources, except the kickback bench, which drives them through 10 kΩ. The figures hold for that drive only. `clk` also supplies the enable pull-ups, the first output inverters and the release inverter, so a real clock driver, or resistance in series with the inputs, adds delay. Where a bench stops the clock, it stops it low. Stopped high, the block draws far more than the static-current row allows and can decide the next input wrong. The section Clock and input drive of Comparator sizing gives the cases where the schematic then fails.
+
 ## Decisions
 
 A decision is right when the pin that the sign of (vinp − vinn) − (vrefp − vrefn) calls for falls through VDD/2 before `clk` falls, the other pin stays above 80 % of VDD until the next rising edge, and both pins are above 80 % of VDD just before that edge. The 80 % line keeps the unselected pin clear of the output inverter's threshold (0.64 V to 0.72 V in the second review's case 3). Compare k of a run is positive when k is even, and the inputs change sign in the middle of each reset. The offset and noise benches read both pins just before `clk` falls instead, as the next sections say.

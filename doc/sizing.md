@@ -1,6 +1,6 @@
 # Comparator sizing
 
-The comparator is the double-tail dynamic comparator with the latch turned over, as the architecture's Operation section describes it. `column size comparator` sizes it from the kit's coefficients and writes the chosen sizing to `params/comparator.toml`, from which `make` writes the schematic `build/spice/comparator.spice`. The chosen sizing holds the delay row, the first decision after idle and the static-current row at every corner, on paper and in a schematic simulation. It misses offset, noise and energy, and no candidate of the search holds any of those three at every corner. Each is recorded as its first attempt in doc/attempts.md.
+The comparator is the double-tail dynamic comparator with the latch turned over, as the architecture's Operation section describes it. `column size comparator` sizes it from the kit's coefficients and writes the chosen sizing to `params/comparator.toml`, from which `make` writes the schematic `build/spice/comparator.spice`. On paper and in a schematic simulation with an ideal clock and ideal inputs, the chosen sizing holds the delay row for 1 mV decisions alternating in sign, the first decision after idle, and the static-current row with the clock stopped low, at every corner. It misses the delay row at the slow corners when a 1 mV decision follows a large one of the other sign, and the delay and first-decision rows at the slow corners when a real driver feeds `clk` (see Clock and input drive). It misses offset, noise and energy, and no candidate of the search holds any of those three at every corner. Each is recorded as its first attempt in doc/attempts.md.
 
 Every estimate below comes from `column size comparator` on the committed coefficient table (`scripts/coefficients/coefficients.txt`). Every simulated figure comes from `scripts/sizing/corners.sh build/spice/comparator.spice`, which runs the decks in `scripts/sizing` at the five locked corners, with 20 fixed mismatch seeds (1 to 20) per corner for offset. Both were run on the chosen sizing of this commit.
 
@@ -14,7 +14,7 @@ Beyond the architecture's device table, the schematic has three additions, each 
 | Mhold1, Mhold2, Mrelease1, Mrelease2 | two inverters after `enable` that make `release` | They delay the equalizer's release past the tail's turn-on. The second inverter's pfet is sourced from `clk`, so only Mhold2 rests off across the supply. |
 | CA, CB | nfet MOS capacitors on A and B | They raise the node capacitance for the noise row. The search chose one 4 x 0.835 um finger each (25 fF). |
 
-The latch equalizer and the release inverters also make the decision right at +/-100 mV. Without them, the first decision after idle at ss_cold picked the wrong pin, because the fast side's A kicked its feed node down through M5. With them, the chosen sizing decided right at +/-100 mV at every corner, in steady state and after idle, in runs of the design study's large-input copies of the delay and idle decks.
+The latch equalizer and the release inverters also make the decision right at +/-100 mV. Without them, the first decision after idle at ss_cold picked the wrong pin, because the fast side's A kicked its feed node down through M5. With them, the chosen sizing decided right at +/-100 mV at every corner, in steady state and after idle, in runs of the design study's large-input copies of the delay and idle decks. Those runs checked the 100 mV decisions alone. A 1 mV decision that follows one of 0.1 V the other way picks the wrong pin at ss_hot, as the next section says.
 
 The chosen sizing is in `params/comparator.toml`. Both devices of a pair share one entry, and every finger is a device line of its own.
 
@@ -68,9 +68,20 @@ Each cell gives the estimate, then the simulated figure. The noise estimate here
 | noise, input stage (µV) | 400 | 345 / 367 | 279 / 269 | 428 / 477 | 287 / 300 | 405 / 515 |
 | offset σ (mV) | 5 | 9.2 / 11.5 | 9.5 / 6.9 | 9.1 / 13.4 | 7.2 / 11.1 | 10.8 / 27.2 |
 
-In simulation the delay row holds with 0.19 ns to spare at ss_hot, and the first decision after idle with 22 ps at ss_cold. Static current holds with 1.5 nA at ff_hot. Energy misses at every corner, by a factor of 3.9 to 5.7. Noise misses at ss_hot and ff_hot on the input stage alone. Offset misses at every corner, and at ff_hot the sigma of 27 mV comes mostly from the kit's 0.35 µm pfets, whose threshold is near 0 V there.
+With the ideal clock and inputs of these decks and 1 mV decisions alternating in sign, the delay row holds with 0.19 ns to spare at ss_hot, and the first decision after idle with 22 ps at ss_cold. Static current holds with 1.5 nA at ff_hot. Energy misses at every corner, by a factor of 3.9 to 5.7. Noise misses at ss_hot and ff_hot on the input stage alone. Offset misses at every corner, and at ff_hot the sigma of 27 mV comes mostly from the kit's 0.35 µm pfets, whose threshold is near 0 V there.
 
 The estimates of static current leave out the junctions and the common source's recharge, which is why they read low at the cold corners. They hold the ratio within the sizing tests' factor of 1.5 at ff_hot, where the row binds.
+
+## Clock and input drive
+
+The delay figures above hold only for the drive of the decks, an ideal clock pulse of 50 % duty and an ideal source on each input. We ran decks built like the delay deck outside signoff, with other drive and input sequences, and the schematic fails in each case below. Each delay is timed from the `clk` pin.
+
+- **A large decision before a small one.** With the sequence +0.1 V, −1 mV, −0.1 V, +1 mV repeated, every 1 mV decision at ss_hot picks the wrong pin, and so does every one after ±0.2 V. At ss_cold the 1 mV decisions are right after ±0.1 V, and after ±0.2 V they are wrong from the second cycle of the sequence on. tt, ff_cold and ff_hot decide right. The 2 ns reset does not finish at the slow corners. At the rising edge A and B and the latch outputs still lean towards the previous decision by more than the 1 mV input can turn.
+- **A real clock driver.** `clk` is also a supply. It sources the enable pull-ups Menable1 and Menable2, the first output inverters Mfirst1 and Mfirst3 and the release inverter Mrelease1, so the resistance and edge of the driver enter the delay. We drove `clk` from inverters of lvt devices, each with a pfet of L 0.35 µm and an nfet of L 0.15 µm and 0.65 times the pfet's width, and name them below by the pfet's width. The delay at ss_hot exceeds the limit from the 8 µm inverter. The first decision after idle exceeds the limit at ss_cold with 200 Ω behind the ideal pulse, with 500 Ω in series with each input, and from the 32 µm, 16 µm and 8 µm inverters. At ss_hot it exceeds the limit from the 16 µm and 8 µm inverters.
+- **A clock stopped high.** The block then draws far more than the static-current row allows at tt, ss_hot and ff_hot, the three corners we ran. After a long stop with `clk` high and the other sign held through it, the next 1 mV decision from the 8 µm inverter, with 1 kΩ in series with each input, picks the wrong pin at ss_cold, and at ss_hot no pin falls within the compare phase.
+- **Duty cycle.** With `clk` high for 60 % of the period, which leaves 1.6 ns of reset, 1 mV decisions alternating in sign fail at ss_cold and ss_hot even from the ideal clock. With 40 % high, from the 8 µm inverter with 1 kΩ on each input, no decision at ss_hot finishes within the compare phase.
+
+The comparator's figures are therefore given for a 50 % duty and a clock stopped low. No bench of signoff runs these cases yet, and the delay and first-decision rows stay open on them.
 
 ## Delay phases
 
