@@ -1,6 +1,6 @@
 # Comparator sizing
 
-The comparator is the double-tail dynamic comparator with the latch turned over, as the architecture's Operation section describes it. `column size comparator` sizes it from the kit's coefficients and writes the chosen sizing to `params/comparator.toml`, from which `make` writes the schematic `build/spice/comparator.spice`. On paper and in a schematic simulation with an ideal clock and ideal inputs, the chosen sizing holds the delay row for 1 mV decisions alternating in sign, the first decision after idle, and the static-current row with the clock stopped low, at every corner. It misses the delay row at the slow corners when a 1 mV decision follows a large one of the other sign, and the delay and first-decision rows at the slow corners when a real driver feeds `clk` (see Clock and input drive). It misses offset, noise and energy, and no candidate of the search holds any of those three at every corner. Each is recorded as its first attempt in doc/attempts.md.
+The comparator is the double-tail dynamic comparator with the latch turned over, as the architecture's Operation section describes it. `column size comparator` sizes it from the kit's coefficients and writes the chosen sizing to `params/comparator.toml`, from which `make` writes the schematic `build/spice/comparator.spice`. On paper and in a schematic simulation with an ideal clock and ideal inputs, the chosen sizing holds the delay row for 1 mV decisions alternating in sign, the first decision after idle, and the static-current row with the clock stopped low, at every corner. It misses the delay row at the slow corners when a 1 mV decision follows a large one of the other sign. With some real drivers on `clk` it misses the delay row at ss_hot and the first decision at both slow corners (see Clock and input drive). It misses offset, noise and energy, and no candidate of the search holds any of those three at every corner. Each is recorded as its first attempt in doc/attempts.md.
 
 Every estimate below comes from `column size comparator` on the committed coefficient table (`scripts/coefficients/coefficients.txt`). Every simulated figure comes from `scripts/sizing/corners.sh build/spice/comparator.spice`, which runs the decks in `scripts/sizing` at the five locked corners, with 20 fixed mismatch seeds (1 to 20) per corner for offset. Both were run on the chosen sizing of this commit.
 
